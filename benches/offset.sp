@@ -1,0 +1,119 @@
+offset DAC margin
+
+* supplies and bias
+VSUPPLY supply 0 {vout}
+RSUPPLY supply VOUT 0.1
+VRAIL vdd 0 {vdd}
+IBENCH vdd ibias 10u
+RBENCH vdd ibias 10Meg
+XBIAS ibias enable ib1 ib2 ibpg VOUT 0 bias
+
+* enable, low for the first 50 ns of each run to reset the latch and arm flag
+VENABLE enable_source 0 PWL(0 0 50n 0 52n {vout})
+RENABLE enable_source enable 1k
+
+* code 15 for the first ramp, code 0 once the latch has reset
+VCODE code_source 0 PWL(0 {vout} 5.9u {vout} 5.902u 0)
+RCODE0 code_source code0 1k
+RCODE1 code_source code1 1k
+RCODE2 code_source code2 1k
+RCODE3 code_source code3 1k
+
+* switch node
+* Each phase arms the latch with INP high, sets it with INP at -0.2 V and
+* ramps at 20 mV/us once the blanking has run out, first at code 15 from
+* -140 mV to -40 mV, then at code 0 from -120 mV to 30 mV. The ramp moves
+* 0.4 mV within the comparator's delay, the same at both codes, so the LSB
+* does not see it.
+* The code-0 ramp reaches 16 LSB below zero, so that a DAC with a unit group
+* stuck in the input branch still trips inside it and reports its margin.
+VINPUT input_source 0 PWL(0 {vout} 0.5u {vout} 0.52u -0.2 0.8u -0.2 0.802u -0.14 5.802u -0.04
++ 5.822u {vout} 6.2u {vout} 6.22u -0.2 6.5u -0.2 6.502u -0.12 14.002u 0.03)
+RINPUT input_source inp 0.5
+
+* comparator, driver and the switch it drives
+XCOMPARATOR inp 0 enable code0 code1 code2 code3 ib1 out VOUT 0 comparator
+* detector clock and level shifter inputs, estimated
+CDETECTOR out 0 50f
+CSHIFTER out 0 20f
+XDRIVER out gate VOUT 0 driver
+VBRIDGE bridge_out 0 {vout}
+VSWITCH2 ac2 0 {vout}
+VGATE2 gate2 0 0
+VSWITCH1 ac1 0 0
+XBRIDGE ac1 ac2 bridge_out gate gate2 0 0 0 bridge
+
+* crossing level and arm level for the control block
+.csparam half={vout/2}
+.csparam high={vout}
+
+* tight truncation error
+* With the default trtol a long step across a latch or blanking edge can land
+* the latch in its other state and report a false early reset.
+.option trtol=1 reltol=3e-4
+
+.control
+save v(inp) v(out) v(gate)
+
+* mark every measure, a failed one keeps its mark
+let set15 = -1
+let set0 = -1
+let trip15 = 1
+let trip0 = 1
+let setfast = -1
+let veff0 = 1
+
+* slow ramps, 20 ns steps at most
+tran 5n 14.002u 0 20n
+meas tran set15 when v(out)=$&half rise=1 from=0.5u to=0.8u
+meas tran set0 when v(out)=$&half rise=1 from=6.2u to=6.5u
+meas tran trip15 find v(inp) when v(out)=$&half fall=1 from=0.8u to=5.802u
+meas tran trip0 find v(inp) when v(out)=$&half fall=1 from=6.5u to=14.002u
+
+* stop unless the latch set and each trip lies inside its ramp
+if set15 < 0 | set0 < 0
+  echo "error: the latch did not set with INP at -0.2 V"
+  quit 1
+end
+if trip15 < -0.137 | trip15 > -0.041
+  echo "error: trip15 is not inside its ramp from -140 mV to -40 mV"
+  quit 1
+end
+if trip0 < -0.117 | trip0 > 0.029
+  echo "error: trip0 is not inside its ramp from -120 mV to 30 mV"
+  quit 1
+end
+
+* keep the slow results, their vectors stay behind with this plot
+let lsb = (trip0 - trip15)/15
+set lsb_value = $&lsb
+set trip0_value = $&trip0
+set trip15_value = $&trip15
+
+* fast ramp at code 0, 0.8 V/us, 1 ns steps at most
+alter @VCODE[pwl] = [ 0 0 2u 0 ]
+alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.75u -0.2 1.125u 0.1 1.15u 0.1 ]
+tran 0.5n 1.15u 0 1n
+meas tran setfast when v(out)=$&half rise=1 from=0.5u to=0.75u
+meas tran veff0 find v(inp) when v(gate)=$&half fall=1 from=0.75u to=1.15u
+if setfast < 0
+  echo "error: the latch did not set before the fast ramp"
+  quit 1
+end
+if veff0 < -0.19 | veff0 > 0.099
+  echo "error: the gate did not fall inside the fast ramp from -200 mV to 100 mV"
+  quit 1
+end
+
+let margin = 15 - abs(veff0)/$lsb_value
+let lsb_mv = 1000*$lsb_value
+let trip0_mv = 1000*$trip0_value
+let trip15_mv = 1000*$trip15_value
+let veff0_mv = 1000*veff0
+echo margin_lsb = $&margin
+echo lsb_mv = $&lsb_mv
+echo trip0_mv = $&trip0_mv
+echo trip15_mv = $&trip15_mv
+echo veff0_mv = $&veff0_mv
+.endc
+.end

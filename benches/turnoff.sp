@@ -1,0 +1,70 @@
+turn-off delay at code zero
+.include ../cells/active_diode.spice
+.include ../cells/control.spice
+.include ../cells/rectifier.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* coil, parallel tank with wL = 40 ohm and Q = 20
+.param twopi = 6.283185307179586
+.param lcoil = {40 / (twopi * fin)}
+.param ccoil = {1 / (twopi * fin * 40)}
+.param emf = {vpeak * 802 / 800}
+.csparam tstop = {14 / fin}
+VEMF EMF T2 SIN(0 {emf} {fin})
+RSERIES EMF T1 2
+LTANK T1 T2 {lcoil}
+CTANK T1 T2 {ccoil}
+RTANK T1 T2 800
+RFLOAT T2 0 1G
+VM1 T1 AC1 0
+VM2 T2 AC2 0
+
+* off-chip load
+CLOAD VOUT 0 1u
+RLOAD VOUT 0 225
+
+* source returns
+VS1 S1 0 0
+VS2 S2 0 0
+
+* logic rail, bias current and reference
+VDDS VDDS 0 {vdd}
+RDD VDDS VDD 1
+CDD VDD 0 100n
+IBIAS VDD IBIAS 10u
+RBIAS VDD IBIAS 10Meg
+VREFS REFS 0 1.2
+RREF REFS REF 10k
+
+XDUT AC1 AC2 VOUT S1 S2 0 IBIAS REF VDD
++ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L rectifier
+
+* codes held at zero through kit buffers
+VCODE CODE 0 0
+XB13 CODE 0 0 VDD VDD C1B3 sky130_fd_sc_hd__buf_2
+XB12 CODE 0 0 VDD VDD C1B2 sky130_fd_sc_hd__buf_2
+XB11 CODE 0 0 VDD VDD C1B1 sky130_fd_sc_hd__buf_2
+XB10 CODE 0 0 VDD VDD C1B0 sky130_fd_sc_hd__buf_2
+XB23 CODE 0 0 VDD VDD C2B3 sky130_fd_sc_hd__buf_2
+XB22 CODE 0 0 VDD VDD C2B2 sky130_fd_sc_hd__buf_2
+XB21 CODE 0 0 VDD VDD C2B1 sky130_fd_sc_hd__buf_2
+XB20 CODE 0 0 VDD VDD C2B0 sky130_fd_sc_hd__buf_2
+
+* status outputs into kit buffers
+XRQ Q1_L 0 0 VDD VDD Q1_B sky130_fd_sc_hd__buf_2
+XRPG PG_L 0 0 VDD VDD PG_B sky130_fd_sc_hd__buf_2
+XRL1 LATE1_L 0 0 VDD VDD LATE1_B sky130_fd_sc_hd__buf_2
+XRL2 LATE2_L 0 0 VDD VDD LATE2_B sky130_fd_sc_hd__buf_2
+
+* KLU, and a tight truncation error for the latches
+* KLU factors this many devices faster than the sparse solver. With the default
+* trtol a long step across a latch or blanking edge can skip a whole gate pulse.
+.options klu trtol=1
+
+.control
+save v(AC1) v(AC2) v(VOUT) v(XDUT.GN1) v(XDUT.GN2)
+tran 5n $&tstop 0 10n
+set filetype = binary
+write turnoff.raw v(AC1) v(AC2) v(VOUT) v(XDUT.GN1) v(XDUT.GN2)
+.endc
+.end

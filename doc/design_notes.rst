@@ -1,0 +1,40 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and the fix that stands in the sources.
+
+Calibration clock counted twice
+-------------------------------
+A counter in the co-simulated logic advanced by two on every rising edge of its clock. The adc_bridge that feeds d_cosim reports an unknown state while its input lies between in_low and in_high, and Verilog counts both 0 to x and x to 1 as a posedge. The benches now give every adc_bridge a single threshold (in_low = in_high = vdd/2).
+
+Both switches turned on as power-good rose
+------------------------------------------
+In the first whole-circuit run both comparator outputs went high about 70 ns after power-good, while each switch node was still in the wrong half-cycle, and the shorted coil stopped the simulation with a time step too small. The first stages can pass a false "on" while their bias currents start. The start-up hold forced the latch's Q low, but the set request was gated by ARM_B, which also falls during the hold, and OUT was taken from QB. The set request is now gated by the inverted arm flag and OUT is taken from Q, so OUT stays low until the hold has run out.
+
+Cycles missed at ss_cold and ff_cold
+------------------------------------
+In the whole-circuit run the comparator missed one cycle in five at ss_cold and most cycles at ff_cold, so the body diode carried those half-cycles and 85% of one side's charge flowed in reverse. At the "on" edge the arm flag fell from VOUT to 0 V within one 0.5 ns simulator step while nothing that drives it had switched. With device capacitance alone the flag's loop regenerates well inside one step, so the step equations have a second, flipped solution. Every logic and latch node of the comparator now carries a 5 fF wire estimate, as a drawn node would, and the arm flag is cleared by OUT, so the set request lasts until the latch has flipped.
+
+Latch mis-solved with the default truncation error
+--------------------------------------------------
+With ngspice's default trtol of 7, and also with 2, a long step across a latch or blanking edge skipped whole gate pulses at ss_hot, and the same run with different saved vectors gave a different pulse train. The whole-circuit and turn-off decks set trtol=1, which costs about 35% more CPU. The offset and delay benches, whose inputs sit near the trip point for microseconds, also tighten reltol to 3e-4.
+
+Reverse-current detector offset at 0 V input
+--------------------------------------------
+A plain PMOS-input latched comparator had an offset sigma of about 7 mV, because with both inputs near 0 V the devices stacked above the input pair pushed it into triode. The detector was rebuilt in two stages: a clocked PMOS pair integrating onto two nodes from VSS, with a gain of about 10, ahead of an NMOS regenerative latch. A first version of that had an 8.7 mV systematic offset from a strong tail, charge stored on the pair's common source and unequal loads on the latch outputs. A current-limited tail and identical output buffers removed it.
+
+Small PMOS with a large drain current
+-------------------------------------
+A g5v0d10v5 PMOS of 2 um by 2 um (and a few other small sizes) draws up to five times its channel current in the kit's models with 4.5 V across it, so the power-good block first read 34 uA. Its mirrors use 4 um by 4 um units, which behave.
+
+Power-good high at low VOUT
+---------------------------
+At ss_hot with VOUT between 0.3 V and 0.45 V, leakage beat a current-source pull-up and PG rose to 0.33 V. The gain stage is now an inverter with a long NMOS, and the PG output stage is skewed low, so PG stays low from 0 V up to the rise point.
+
+Whole-circuit run too slow
+--------------------------
+A transient with a 2 ns print step took about 18 CPU-minutes for 50 cycles, because ngspice caps its internal step at the print step and the sparse solver factored about 650 devices at every point. The whole-circuit decks use KLU and a 10 ns step cap, and the switching edges still get the fine steps that the truncation error asks for.
+
+Planted DAC fault that the margin row could not see
+---------------------------------------------------
+A DAC whose MSB never enters the input branch keeps 7 units of range, and the margin row normalises by the measured range, so it fails only where the nominal margin lies below 8.9 LSB. This comparator has 10.8 to 11.7 LSB at its worst samples, so that slip would pass. The planted fault instead ties the gates of the MSB steering switches to VSS, the slip of wiring a PMOS switch's gate to the wrong rail: the eight MSB units then stay in the input branch at every code, the range still shrinks to 7 units and the code-0 trip moves by about 8 LSB. The offset bench's code-0 ramp runs from -120 mV to +30 mV so that the faulted trip is found and reported as a failing margin instead of voiding the run.

@@ -1,0 +1,44 @@
+Design review
+=============
+
+The plan was reviewed against the specification and its limits before any circuit was drawn. Each finding below came with a failing case worked by hand, and the plan was changed to fix it. No limit was eased. The last column names the run that covers the finding today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A bridge NMOS drawn as one instance puts the kit's per-instance body resistors (about 33 ohm) in series with its body diode. Diode-mode VOUT is then 2.46 V at ss_cold and 2.68 V at ss_hot, below the 2.7 V power-good rise, and start-up stalls.
+     - high
+     - Every bridge switch is 30 parallel instances (m = 30). The bridge bench shows that the body path is divided: 100 mA through the array gives the drop of one instance at 3.3 mA.
+     - ``bridge`` bench (body_drop_mv against body_drop_unit_mv), startup row at every corner, vout_pg_v in the rectifier bench
+   * - R2
+     - A DAC that shifts both trips and draws more current at higher codes makes each code step cost more PCE than the reverse charge it saves, so PCE peaks at code 0 while the detector freezes at code 4 to 7.
+     - high
+     - Switched-current DAC whose units go into the input branch only while the latch is set and its bit is 1, and into a dump otherwise. The turn-on trip stays at 0 V and the VOUT current is the same at every code. The detector samples within 2 ns of the switch's own turn-off.
+     - quiescent bench (iq_low_ua at code 15 beside iq_code0_ua at code 0), cal_code row once the model exists
+   * - R3
+     - With the switch nodes held high, the common-gate input device is cut off and the quiescent bench reads about half of the real current, so a comparator at twice its budget passes.
+     - medium
+     - The quiescent bench holds each switch node at its source with code 15, runs the high state too, and reports the larger.
+     - quiescent row, tail_mirror_double fault
+   * - R4
+     - The LSB is the unit current over the input gm. The unit current is flat with temperature and gm rises at -40 C, so a 4 mV nominal LSB falls to 3.1 to 3.5 mV cold and the margin goes negative, while a 5 mV LSB lets a weak planted DAC fault pass.
+     - medium
+     - LSB 4.5 mV nominal and at least 3.7 mV at every corner and sample. The planted fault ties the MSB switch's gate to VSS (range 7 units).
+     - dac_margin row (30 samples at ss_cold, ss_hot and ff_cold), dac_msb_gate fault
+   * - R5
+     - A driver taper into 6 pF takes 1.5 to 3 ns, so a planted driver fault adds about 1 ns and cannot fail the turn-off delay row.
+     - high
+     - Driver budget 5 ns. The second circuit fault is the comparator tail mirror at twice its ratio, which the short quiescent bench catches.
+     - tail_mirror_double fault
+   * - R6
+     - On a 2-core machine the whole-circuit deck ran nine times and CI came to about 106 minutes against a 120-minute limit.
+     - medium
+     - The whole-circuit deck stops at 50 cycles, faults aim at short benches, and CI prints the time of each step.
+     - .ci/run step times, recorded in the README

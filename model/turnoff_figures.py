@@ -1,0 +1,45 @@
+"""Figures of the turn-off delay run"""
+
+import sys
+
+import numpy as np
+
+from model.waveform import MeasureError, rising_edges
+from model.bench import run
+
+TURNOFFS_MEASURED = 4
+
+
+def delays(time, node, gate, vout):
+    """Delays from each of the last turn-offs' zero crossing of the switch node to the gate's fall."""
+    margin = -0.25 * float(np.mean(vout))
+    rises = rising_edges(time, gate - 0.5 * vout, 0.0, margin)
+    falls = rising_edges(time, 0.5 * vout - gate, 0.0, margin)
+    crossings = rising_edges(time, node, 0.0, -0.002)
+    result = []
+    for fall in falls[-TURNOFFS_MEASURED:]:
+        earlier = rises[rises < fall]
+        if len(earlier) == 0:
+            raise MeasureError(f"gate fall at {fall:.4g} s has no turn-on before it")
+        after_on = crossings[crossings > earlier[-1]]
+        if len(after_on) == 0:
+            raise MeasureError(f"the switch node never crosses 0 V after the turn-on at {earlier[-1]:.4g} s")
+        result.append(fall - after_on[0])
+    if len(result) < TURNOFFS_MEASURED:
+        raise MeasureError(f"only {len(result)} turn-offs in the run")
+    return result
+
+
+def figures(vectors, vpeak, fin):
+    """Return [(name, value)]: the longest of the last turn-off delays of each side, in ns."""
+    time = vectors["time"]
+    vout = vectors["v(vout)"]
+    rows = []
+    for side in (1, 2):
+        found = delays(time, vectors[f"v(ac{side})"], vectors[f"v(xdut.gn{side})"], vout)
+        rows.append(("delay_ns", max(found) * 1e9))
+    return rows
+
+
+if __name__ == "__main__":
+    sys.exit(run("turnoff.raw", figures))

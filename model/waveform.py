@@ -1,0 +1,64 @@
+"""Waveform measures on non-uniform time points"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def window(time, start, stop):
+    """Indices of the points in [start, stop], which must hold data."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data {time[0]:.4g} to {time[-1]:.4g} s")
+    return (time >= start) & (time <= stop)
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral of value over [start, stop]."""
+    inside = window(time, start, stop)
+    return float(np.trapezoid(value[inside], time[inside]))
+
+
+def mean(time, value, start, stop):
+    """Time average of value over [start, stop]."""
+    inside = window(time, start, stop)
+    span = time[inside][-1] - time[inside][0]
+    return integral(time, value, start, stop) / span
+
+
+def rising_edges(time, value, high, low):
+    """Times at which value rises through high after having been below low."""
+    if low >= high:
+        raise MeasureError("the low level must lie below the high level")
+    edges = []
+    armed = value[0] < low
+    for index in range(1, len(value)):
+        if armed and value[index] >= high:
+            before, after = value[index - 1], value[index]
+            fraction = (high - before) / (after - before)
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            armed = False
+        elif value[index] < low:
+            armed = True
+    return np.array(edges)
+
+
+def first_rise(time, value, level, after=0.0):
+    """First time after `after` at which value rises through level."""
+    above = value >= level
+    for index in range(1, len(value)):
+        if time[index] > after and above[index] and not above[index - 1]:
+            before, now = value[index - 1], value[index]
+            fraction = (level - before) / (now - before)
+            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    raise MeasureError(f"never rises through {level} after {after:.4g} s")
+
+
+def slope_at(time, value, instant, half_width):
+    """Mean slope of value over instant +- half_width."""
+    before = np.interp(instant - half_width, time, value)
+    after = np.interp(instant + half_width, time, value)
+    return (after - before) / (2 * half_width)

@@ -1,0 +1,243 @@
+"""Tests of the raw reader and the rectifier figures"""
+
+import numpy as np
+import pytest
+
+from model import bench, raw, rectifier_figures, turnoff_figures
+from model.waveform import MeasureError, first_rise, integral, mean, rising_edges, slope_at
+
+FIN = 200e3
+PERIOD = 1 / FIN
+VPEAK = 5.0
+
+
+def write_raw(path, vectors, binary=True):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names])
+    with open(path, "wb") as handle:
+        if binary:
+            handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+            handle.write(table.astype("<f8").tobytes())
+        else:
+            handle.write(("\n".join(lines) + "\nValues:\n").encode())
+            for index, row in enumerate(table):
+                handle.write((f" {index}\t" + "\n\t".join(f"{value:.15e}" for value in row) + "\n\n").encode())
+
+
+def test_raw_binary_and_ascii(tmp_path):
+    print("raw reader: binary and ASCII give the same vectors")
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "v(a)": 3 * time + 1, "i(v1)": -2 * time}
+    for binary in (True, False):
+        path = tmp_path / f"plot{binary}.raw"
+        write_raw(path, vectors, binary)
+        read = raw.read(path)
+        assert list(read) == ["time", "v(a)", "i(v1)"]
+        assert np.allclose(read["v(a)"], 3 * time + 1, rtol=1e-12)
+
+
+def test_raw_truncated_fails(tmp_path):
+    print("raw reader: truncated data fails")
+    path = tmp_path / "cut.raw"
+    write_raw(path, {"time": np.arange(5.0), "v(a)": np.ones(5)})
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_raw_garbled_header_fails(tmp_path):
+    print("raw reader: a header with no point count fails")
+    path = tmp_path / "bad.raw"
+    write_raw(path, {"time": np.arange(5.0), "v(a)": np.ones(5)})
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 5", b"No. Points: five"))
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_integral_and_mean():
+    print("waveform: integral and mean of known signals")
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    sine = np.sin(2 * np.pi * FIN * time)
+    assert abs(integral(time, sine, 0, PERIOD)) < 1e-12
+    assert integral(time, np.maximum(sine, 0), 0, PERIOD) == pytest.approx(PERIOD / np.pi, rel=1e-5)
+    assert mean(time, sine ** 2, 0, 2 * PERIOD) == pytest.approx(0.5, rel=1e-5)
+    with pytest.raises(MeasureError):
+        mean(time, sine, 0, 3 * PERIOD)
+
+
+def test_rising_edges_hysteresis():
+    print("waveform: a ringing square wave counts one edge a period")
+    time = np.linspace(0, 10 * PERIOD, 100001)
+    square = (np.sin(2 * np.pi * FIN * time) > 0).astype(float)
+    ringing = square + 0.2 * np.sin(2 * np.pi * 50 * FIN * time) * square
+    edges = rising_edges(time, ringing, 0.5, 0.1)
+    assert len(edges) == 10
+    assert edges[1] == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_slope_sign_and_size():
+    print("waveform: slope of a falling ramp keeps its sign and size")
+    time = np.linspace(0, 1e-6, 1001)
+    ramp = 0.4e6 * time
+    assert slope_at(time, ramp, 0.5e-6, 20e-9) == pytest.approx(0.4e6, rel=1e-9)
+    assert slope_at(time, -ramp, 0.5e-6, 20e-9) == pytest.approx(-0.4e6, rel=1e-9)
+
+
+def test_first_rise_missing_fails():
+    print("waveform: a signal that never rises fails")
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        first_rise(time, np.zeros(11), 0.5)
+
+
+def rectifier_run(reverse1=0.02, reverse2=0.01, pulses2=1, freeze1=12, freeze2=20, code1=5, code2=9):
+    """A synthetic whole-circuit run with known figures."""
+    points_per_cycle = 2000
+    cycles = 50
+    time = np.linspace(0, cycles * PERIOD, cycles * points_per_cycle + 1)
+    phase = (time * FIN) % 1.0
+    vout = np.full_like(time, 4.5)
+    vectors = {"time": time, "v(vout)": vout}
+
+    # 1 mW from the rail
+    vectors["v(vdds)"] = np.full_like(time, 1.8)
+    vectors["i(vdds)"] = np.full_like(time, -1e-3 / 1.8)
+    vectors["v(refs)"] = np.full_like(time, 1.2)
+    vectors["i(vrefs)"] = np.zeros_like(time)
+
+    # side n conducts in its half, 10 mA forward, then a reverse tail while the gate is on
+    for side, reverse, pulses in ((1, reverse1, 1), (2, reverse2, pulses2)):
+        local = (phase - (0.0 if side == 1 else 0.5)) % 1.0
+        forward = (local > 0.1) & (local < 0.3)
+        tail = (local >= 0.3) & (local < 0.35)
+        current = np.where(forward, -0.01, 0.0) + np.where(tail, 0.01 * reverse * 0.2 / 0.05, 0.0)
+        gate = np.where(forward | tail, 4.5, 0.0)
+        if pulses == 2:
+            gate = np.where((local > 0.2) & (local < 0.21), 0.0, gate)
+        vectors[f"i(vs{side})"] = current
+        vectors[f"v(xdut.gn{side})"] = gate
+        node = np.where(forward | tail, -0.5 + 2.0 * (local - 0.1), 4.8)
+        vectors[f"v(ac{side})"] = node
+
+    # 0.36 W in at AC1 alone: 0.1 A at 4.8 V for three quarters of each cycle
+    vectors["i(vm1)"] = np.where(vectors["v(ac1)"] == 4.8, 0.1, 0.0)
+    vectors["i(vm2)"] = np.zeros_like(time)
+
+    # VOUT and power-good both start at 0 V, as from coil on
+    powergood = 4 * PERIOD
+    vout[time < powergood / 2] = 0.0
+    vectors["v(xdut.xcontrol.pg)"] = np.where(time > powergood, 4.5, 0.0)
+    vectors["v(f1)"] = np.where(time > powergood + freeze1 * PERIOD, 1.8, 0.0)
+    vectors["v(f2)"] = np.where(time > powergood + freeze2 * PERIOD, 1.8, 0.0)
+    for side, code in ((1, code1), (2, code2)):
+        for bit in range(4):
+            vectors[f"v(c{side}b{bit})"] = np.full_like(time, 1.8 if code >> bit & 1 else 0.0)
+    return vectors
+
+
+def values(rows, name):
+    return [value for key, value in rows if key == name]
+
+
+def test_rectifier_figures_known_answers():
+    print("rectifier figures: known output, efficiency and per-side figures")
+    rows = rectifier_figures.figures(rectifier_run(), VPEAK, FIN)
+    assert values(rows, "iout_ma")[0] == pytest.approx(20.0, rel=1e-9)
+    assert values(rows, "vce_pct")[0] == pytest.approx(90.0, rel=1e-9)
+    assert values(rows, "pce_pct")[0] == pytest.approx(100 * 4.5 ** 2 / 225 / 0.361, rel=1e-3)
+    assert values(rows, "reverse_pct") == pytest.approx([2.0, 1.0], rel=2e-2)
+    assert values(rows, "pulses_per_cycle") == [1.0, 1.0]
+    assert values(rows, "startup_cycles")[0] == pytest.approx(4.0, rel=1e-3)
+    assert values(rows, "freeze_cycles") == pytest.approx([12.0, 20.0], rel=1e-3)
+    assert values(rows, "final_code") == [5, 9]
+    assert values(rows, "slope_v_per_us") == pytest.approx([2.0 * FIN * 1e-6] * 2, rel=1e-6)
+
+
+def test_rectifier_figures_sides_in_both_orders():
+    print("rectifier figures: unequal sides are reported each on its own side, both orders")
+    rows = rectifier_figures.figures(rectifier_run(reverse1=0.005, reverse2=0.03, pulses2=2, freeze1=20, freeze2=12, code1=9, code2=5), VPEAK, FIN)
+    assert values(rows, "reverse_pct") == pytest.approx([0.5, 3.0], rel=2e-2)
+    assert values(rows, "pulses_per_cycle") == [1.0, 2.0]
+    assert values(rows, "freeze_cycles") == pytest.approx([20.0, 12.0], rel=1e-3)
+    assert values(rows, "final_code") == [9, 5]
+
+
+def test_rectifier_figures_never_frozen_fails():
+    print("rectifier figures: a side that never freezes fails")
+    vectors = rectifier_run()
+    vectors["v(f2)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError):
+        rectifier_figures.figures(vectors, VPEAK, FIN)
+
+
+def test_rectifier_figures_powergood_high_from_start_fails():
+    print("rectifier figures: power-good that follows VOUT from 0 V fails")
+    vectors = rectifier_run()
+    vectors["v(xdut.xcontrol.pg)"] = vectors["v(vout)"].copy()
+    with pytest.raises(MeasureError):
+        rectifier_figures.figures(vectors, VPEAK, FIN)
+
+
+def test_rectifier_main_missing_vector_fails(tmp_path, monkeypatch, capsys):
+    print("rectifier figures: a missing vector or file makes the command fail")
+    vectors = rectifier_run()
+    del vectors["i(vs2)"]
+    write_raw(tmp_path / "rectifier.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VPEAK", "5.0")
+    monkeypatch.setenv("SIGNOFF_FIN", "200e3")
+    assert bench.run("rectifier.raw", rectifier_figures.figures) == 1
+    (tmp_path / "rectifier.raw").unlink()
+    assert bench.run("rectifier.raw", rectifier_figures.figures) == 1
+    assert "iout_ma" not in capsys.readouterr().out
+
+
+def test_rectifier_main_prints_figures(tmp_path, monkeypatch, capsys):
+    print("rectifier figures: the command prints name = number lines")
+    write_raw(tmp_path / "rectifier.raw", rectifier_run())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VPEAK", "5.0")
+    monkeypatch.setenv("SIGNOFF_FIN", "200e3")
+    assert bench.run("rectifier.raw", rectifier_figures.figures) == 0
+    out = capsys.readouterr().out
+    assert "iout_ma = 20\n" in out
+    assert out.count("freeze_cycles = ") == 2
+
+
+def turnoff_run(delay1, delay2):
+    """Switch nodes crossing 0 V at 0.4 V/us, gates falling a known delay later."""
+    time = np.linspace(0, 10 * PERIOD, 200001)
+    vout = np.full_like(time, 4.0)
+    vectors = {"time": time, "v(vout)": vout}
+    for side, delay in ((1, delay1), (2, delay2)):
+        local = ((time * FIN) - (0.0 if side == 1 else 0.5)) % 1.0 * PERIOD
+        zero = 1.5e-6
+        node = np.where((local > 0.5e-6) & (local < 2.5e-6), 0.4e6 * (local - zero), 4.5)
+        vectors[f"v(ac{side})"] = node
+        vectors[f"v(xdut.gn{side})"] = np.where((local > 0.6e-6) & (local < zero + delay), 4.0, 0.0)
+    return vectors
+
+
+def test_turnoff_delay_known_and_both_orders():
+    print("turn-off figures: known delays on each side, in both orders")
+    for first, second in ((30e-9, 45e-9), (45e-9, 30e-9)):
+        rows = turnoff_figures.figures(turnoff_run(first, second), 4.5, FIN)
+        assert values(rows, "delay_ns") == pytest.approx([first * 1e9, second * 1e9], abs=0.2)
+
+
+def test_turnoff_early_is_negative():
+    print("turn-off figures: a gate that falls before the zero crossing gives a negative delay")
+    rows = turnoff_figures.figures(turnoff_run(-20e-9, 10e-9), 4.5, FIN)
+    assert values(rows, "delay_ns")[0] == pytest.approx(-20.0, abs=0.2)
+
+
+def test_turnoff_without_switching_fails():
+    print("turn-off figures: a gate that never switches fails")
+    vectors = turnoff_run(30e-9, 30e-9)
+    vectors["v(xdut.gn2)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError):
+        turnoff_figures.figures(vectors, 4.5, FIN)
