@@ -38,3 +38,45 @@ A transient with a 2 ns print step took about 18 CPU-minutes for 50 cycles, beca
 Planted DAC fault that the margin row could not see
 ---------------------------------------------------
 A DAC whose MSB never enters the input branch keeps 7 units of range, and the margin row normalises by the measured range, so it fails only where the nominal margin lies below 8.9 LSB. This comparator has 10.8 to 11.7 LSB at its worst samples, so that slip would pass. The planted fault instead ties the gates of the MSB steering switches to VSS, the slip of wiring a PMOS switch's gate to the wrong rail: the eight MSB units then stay in the input branch at every code, the range still shrinks to 7 units and the code-0 trip moves by about 8 LSB. The offset bench's code-0 ramp runs from -120 mV to +30 mV so that the faulted trip is found and reported as a failing margin instead of voiding the run.
+
+Budgets against the first cut
+-----------------------------
+Some of the plan's first-cut budgets proved wrong once the blocks were simulated. The figures come from the block benches named in the last column, at the corners given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - First cut
+     - Source
+   * - NMOS switch on-resistance, tt, 4.5 V gate
+     - 0.5 ohm for 3.5 mm
+     - 0.52 ohm channel, 0.57 ohm with the routing estimate
+     - bridge bench
+   * - Driver delay to the gate's 50% point
+     - 5 ns
+     - 0.9 to 1.3 ns
+     - comparator_delay bench, four corners
+   * - Zero crossing to gate, code 0, 0.3 V/us
+     - 38 ns at ss
+     - 11.2 ns at ss_cold, 14.8 ns at ss_hot
+     - comparator_delay bench
+   * - Turn-off delay on the coil, code 0, 4.5 V peak
+     - 38 ns
+     - 9.9 ns at ss_cold, 13.8 ns at ss_hot
+     - turnoff bench
+   * - Nominal LSB
+     - 4.5 mV
+     - 5.47 mV at tt, 4.25 mV at the worst ss_cold sample
+     - offset bench
+   * - Control quiescent, tt
+     - 505 uA
+     - 458 uA
+     - quiescent bench
+   * - CPU of the 50-cycle whole-circuit run, tt
+     - 8 min
+     - about 15 min with trtol=1
+     - rectifier bench
+
+The NMOS switch is 4% over its resistance budget and dc_output is still met (20.44 mA). Because the turn-off delay is a third of the plan's, the uncalibrated reverse charge is far below the plan's 2.2%, and the calibration freezes at code 0 to 2.
