@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from model.bench import run
-from model.waveform import MeasureError, first_rise, integral, mean, rising_edges, slope_at
+from model.waveform import MeasureError, first_rise, gate_edges, integral, mean, rising_edges, slope_at
 
 LOAD_OHM = 225.0
 CYCLES_MEASURED = 10
@@ -22,6 +22,7 @@ def figures(vectors, vpeak, fin):
     stop = time[-1]
     start = stop - CYCLES_MEASURED * period
     vout = vectors["v(vout)"]
+    inside = (time >= start) & (time <= stop)
     result = []
 
     # output and efficiency
@@ -48,9 +49,8 @@ def figures(vectors, vpeak, fin):
             raise MeasureError(f"side {side} carried no forward charge")
         result.append(("reverse_pct", 100 * reverse / forward))
 
-        inside = (time >= start) & (time <= stop)
-        edges = rising_edges(time[inside], gate[inside] - 0.5 * vout[inside], 0.0, -0.25 * vout_mean)
-        result.append(("pulses_per_cycle", len(edges) / CYCLES_MEASURED))
+        rises, _ = gate_edges(time[inside], gate[inside], vout[inside])
+        result.append(("pulses_per_cycle", len(rises) / CYCLES_MEASURED))
 
     # start-up and calibration
     # power-good counts as risen once it crosses VOUT/2 after lying well below it
@@ -71,9 +71,7 @@ def figures(vectors, vpeak, fin):
     # switch-node slope just before the last turn-off
     for side in (1, 2):
         node = vectors[f"v(ac{side})"]
-        gate = vectors[f"v(xdut.gn{side})"]
-        inside = (time >= start) & (time <= stop)
-        falls = rising_edges(time[inside], 0.5 * vout[inside] - gate[inside], 0.0, -0.25 * vout_mean)
+        _, falls = gate_edges(time[inside], vectors[f"v(xdut.gn{side})"][inside], vout[inside])
         if len(falls) == 0:
             raise MeasureError(f"gate {side} never falls in the last cycles")
         result.append(("slope_v_per_us", slope_at(time, node, falls[-1] - SLOPE_LEAD_S, SLOPE_HALF_S) * 1e-6))

@@ -2,19 +2,15 @@
 
 import sys
 
-import numpy as np
-
-from model.waveform import MeasureError, rising_edges
 from model.bench import run
+from model.waveform import MeasureError, gate_edges, rising_edges
 
 TURNOFFS_MEASURED = 4
 
 
 def delays(time, node, gate, vout):
     """Delays from each of the last turn-offs' zero crossing of the switch node to the gate's fall."""
-    margin = -0.25 * float(np.mean(vout))
-    rises = rising_edges(time, gate - 0.5 * vout, 0.0, margin)
-    falls = rising_edges(time, 0.5 * vout - gate, 0.0, margin)
+    rises, falls = gate_edges(time, gate, vout)
     crossings = rising_edges(time, node, 0.0, -0.002)
     result = []
     for fall in falls[-TURNOFFS_MEASURED:]:

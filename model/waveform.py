@@ -62,3 +62,11 @@ def slope_at(time, value, instant, half_width):
     before = np.interp(instant - half_width, time, value)
     after = np.interp(instant + half_width, time, value)
     return (after - before) / (2 * half_width)
+
+
+def gate_edges(time, gate, supply):
+    """Rises and falls of a gate through half its supply, re-armed a quarter supply beyond."""
+    margin = -0.25 * float(np.mean(supply))
+    rises = rising_edges(time, gate - 0.5 * supply, 0.0, margin)
+    falls = rising_edges(time, 0.5 * supply - gate, 0.0, margin)
+    return rises, falls
