@@ -4,12 +4,16 @@ rectifier whole circuit from coil on
 .include ../cells/rectifier.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* run length
+* A side that steps all the way to code 15 freezes by about cycle 28, which
+* leaves the last ten of the 40 cycles for the figures.
+.csparam tstop = {40 / fin}
+
 * coil, parallel tank with wL = 40 ohm and Q = 20
 .param twopi = 6.283185307179586
 .param lcoil = {40 / (twopi * fin)}
 .param ccoil = {1 / (twopi * fin * 40)}
 .param emf = {vpeak * 802 / 800}
-.csparam tstop = {50 / fin}
 VEMF EMF T2 SIN(0 {emf} {fin})
 RSERIES EMF T1 2
 LTANK T1 T2 {lcoil}
@@ -73,10 +77,12 @@ XB22 A22 0 0 VDD VDD C2B2 sky130_fd_sc_hd__buf_2
 XB21 A21 0 0 VDD VDD C2B1 sky130_fd_sc_hd__buf_2
 XB20 A20 0 0 VDD VDD C2B0 sky130_fd_sc_hd__buf_2
 
-* KLU, and a tight truncation error for the latches
-* KLU factors this many devices faster than the sparse solver. With the default
-* trtol a long step across a latch or blanking edge can skip a whole gate pulse.
-.options klu trtol=1
+* KLU and gear integration
+* KLU factors this many devices faster than the sparse solver. Trapezoidal
+* integration at the 10 ns step cap mis-solved the comparator latch into lone
+* 4 ns gate pulses and skipped cycles, gear integration does not. ngspice holds
+* trtol at 1 in a deck with XSPICE devices, so it is stated here as run.
+.options klu method=gear trtol=1
 
 .control
 save v(AC1) v(AC2) i(VM1) i(VM2) v(VOUT) v(VDDS) i(VDDS) v(REFS) i(VREFS) i(VS1) i(VS2)

@@ -56,10 +56,12 @@ XRPG PG_L 0 0 VDD VDD PG_B sky130_fd_sc_hd__buf_2
 XRL1 LATE1_L 0 0 VDD VDD LATE1_B sky130_fd_sc_hd__buf_2
 XRL2 LATE2_L 0 0 VDD VDD LATE2_B sky130_fd_sc_hd__buf_2
 
-* KLU, and a tight truncation error for the latches
-* KLU factors this many devices faster than the sparse solver. With the default
-* trtol a long step across a latch or blanking edge can skip a whole gate pulse.
-.options klu trtol=1
+* KLU, gear integration and a tight truncation error for the latches
+* KLU factors this many devices faster than the sparse solver. Trapezoidal
+* integration at the 10 ns step cap mis-solved the comparator latch into lone
+* 4 ns gate pulses, and gear integration with the default trtol still left
+* 2 to 7 ns pulses at ff_cold and ss_cold.
+.options klu method=gear trtol=1
 
 .control
 save v(AC1) v(AC2) v(VOUT) v(XDUT.GN1) v(XDUT.GN2)
