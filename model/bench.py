@@ -16,15 +16,17 @@ def parameter(name):
 
 
 def run(filename, figures):
-    """Read the bench's raw file from its run folder and print its figures; 1 on any failure."""
+    """Read the bench's raw file from its run folder, print its log and figures; 1 on any failure."""
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), filename)
     print(f"reading {path}", flush=True)
     try:
         vectors = raw.read(path)
-        rows = figures(vectors, parameter("VPEAK"), parameter("FIN"))
+        rows, log = figures(vectors, parameter("VPEAK"), parameter("FIN"))
     except (OSError, KeyError, raw.RawError, MeasureError) as error:
         print(f"{filename} figures failed: {error}", file=sys.stderr)
         return 1
+    for line in log:
+        print(line)
     for name, value in rows:
         print(f"{name} = {value:.6g}")
     return 0

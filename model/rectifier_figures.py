@@ -5,14 +5,55 @@ import sys
 import numpy as np
 
 from model.bench import run
-from model.waveform import MeasureError, first_rise, gate_edges, integral, mean, rising_edges, slope_at
+from model.waveform import MeasureError, first_rise, gate_edges, mean, rising_edges, slope_at
 
 LOAD_OHM = 225.0
 CYCLES_MEASURED = 10
 GATE_ON_V = 0.5
+PULSE_HIGH_V = 1.0
+PULSE_LOW_V = 0.5
+PULSE_MIN_S = 100e-9
 PG_LOW_MARGIN_V = 0.25
+HOLD_S = 1e-6
 SLOPE_LEAD_S = 35e-9
 SLOPE_HALF_S = 25e-9
+
+
+def cycle_starts(time, node, vout):
+    """Times at which the switch node rises through VOUT/2, one per input cycle."""
+    return rising_edges(time, node - 0.5 * vout, 0.0, -0.25 * float(np.max(vout)))
+
+
+def pulses(time, gate):
+    """(rise, fall) times of every gate pulse through PULSE_HIGH_V, re-armed below PULSE_LOW_V."""
+    rises = rising_edges(time, gate, PULSE_HIGH_V, PULSE_LOW_V)
+    falls = rising_edges(time, -gate, -PULSE_LOW_V, -PULSE_HIGH_V)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        found.append((rise, later[0] if len(later) else time[-1]))
+    return found
+
+
+def pulse_counts(starts, found):
+    """Per whole cycle: (all pulses, pulses of at least PULSE_MIN_S) rising inside it."""
+    counts = []
+    for begin, end in zip(starts[:-1], starts[1:]):
+        inside = [fall - rise for rise, fall in found if begin <= rise < end]
+        counts.append((len(inside), sum(width >= PULSE_MIN_S for width in inside)))
+    return counts
+
+
+def reverse_share(time, current, gate, begin, end):
+    """Reverse charge after the forward peak of one cycle, as a share of its forward charge, or None."""
+    inside = (time >= begin) & (time <= end)
+    forward_current = np.maximum(-current[inside], 0.0)
+    forward = float(np.trapezoid(forward_current, time[inside]))
+    if forward <= 0:
+        return None
+    late = time[inside] >= time[inside][np.argmax(forward_current)]
+    reverse_current = np.where(late & (gate[inside] > GATE_ON_V), np.maximum(current[inside], 0.0), 0.0)
+    return float(np.trapezoid(reverse_current, time[inside])) / forward
 
 
 def figures(vectors, vpeak, fin):
@@ -24,6 +65,7 @@ def figures(vectors, vpeak, fin):
     vout = vectors["v(vout)"]
     inside = (time >= start) & (time <= stop)
     result = []
+    log = []
 
     # output and efficiency
     vout_mean = mean(time, vout, start, stop)
@@ -39,25 +81,42 @@ def figures(vectors, vpeak, fin):
     result.append(("pin_mw", power_in * 1e3))
     result.append(("prail_uw", power_rails * 1e6))
 
-    # each active diode
-    for side in (1, 2):
-        current = vectors[f"i(vs{side})"]
-        gate = vectors[f"v(xdut.gn{side})"]
-        forward = integral(time, np.maximum(-current, 0.0), start, stop)
-        reverse = integral(time, np.where(gate > GATE_ON_V, np.maximum(current, 0.0), 0.0), start, stop)
-        if forward <= 0:
-            raise MeasureError(f"side {side} carried no forward charge")
-        result.append(("reverse_pct", 100 * reverse / forward))
-
-        rises, _ = gate_edges(time[inside], gate[inside], vout[inside])
-        result.append(("pulses_per_cycle", len(rises) / CYCLES_MEASURED))
-
-    # start-up and calibration
     # power-good counts as risen once it crosses VOUT/2 after lying well below it
     rises = rising_edges(time, vectors["v(xdut.xcontrol.pg)"] - 0.5 * vout, 0.0, -PG_LOW_MARGIN_V)
     if len(rises) == 0:
         raise MeasureError("power-good never rises from low")
     powergood = float(rises[0])
+
+    # each active diode, cycle by cycle from the first whole cycle after power-good
+    for side in (1, 2):
+        node = vectors[f"v(ac{side})"]
+        current = vectors[f"i(vs{side})"]
+        gate = vectors[f"v(xdut.gn{side})"]
+        starts = cycle_starts(time, node, vout)
+        starts = starts[starts >= powergood + HOLD_S]
+        if len(starts) < CYCLES_MEASURED + 1:
+            raise MeasureError(f"side {side} has {max(len(starts) - 1, 0)} whole cycles after power-good")
+        found = pulses(time, gate)
+        counts = pulse_counts(starts, found)
+        shares = []
+        last = len(counts) - CYCLES_MEASURED
+        for index, (begin, end) in enumerate(zip(starts[:-1], starts[1:])):
+            share = reverse_share(time, current, gate, begin, end) if index >= last else None
+            widths = ", ".join(f"{(fall - rise) * 1e9:.1f}" for rise, fall in found if begin <= rise < end)
+            reverse = "" if share is None else f", reverse {100 * share:.4f}%"
+            log.append(f"side {side} cycle at {begin * 1e6:.3f} us: {counts[index][0]} pulses ({widths} ns){reverse}")
+            if share is not None:
+                shares.append(share)
+        if not shares:
+            raise MeasureError(f"side {side} carried no forward charge in the last {CYCLES_MEASURED} cycles")
+        result.append(("reverse_pct", 100 * max(shares)))
+        result.append(("pulses_per_cycle", min(full for _, full in counts)))
+        result.append(("pulses_per_cycle", max(every for every, _ in counts)))
+        widths = [fall - rise for rise, fall in found if rise >= starts[0]]
+        if widths:
+            result.append(("pulse_min_ns", min(widths) * 1e9))
+
+    # start-up and calibration
     result.append(("startup_cycles", powergood * fin))
     result.append(("vout_pg_v", float(np.interp(powergood, time, vout))))
     rail = float(np.max(vectors["v(vdds)"]))
@@ -75,7 +134,7 @@ def figures(vectors, vpeak, fin):
         if len(falls) == 0:
             raise MeasureError(f"gate {side} never falls in the last cycles")
         result.append(("slope_v_per_us", slope_at(time, node, falls[-1] - SLOPE_LEAD_S, SLOPE_HALF_S) * 1e-6))
-    return result
+    return result, log
 
 
 if __name__ == "__main__":

@@ -27,14 +27,16 @@ def delays(time, node, gate, vout):
 
 
 def figures(vectors, vpeak, fin):
-    """Return [(name, value)]: the longest of the last turn-off delays of each side, in ns."""
+    """Return [(name, value)], the longest of the last turn-off delays of each side in ns, and a line a turn-off."""
     time = vectors["time"]
     vout = vectors["v(vout)"]
     rows = []
+    log = []
     for side in (1, 2):
         found = delays(time, vectors[f"v(ac{side})"], vectors[f"v(xdut.gn{side})"], vout)
+        log += [f"side {side} turn-off {index + 1}: {delay * 1e9:.2f} ns" for index, delay in enumerate(found)]
         rows.append(("delay_ns", max(found) * 1e9))
-    return rows
+    return rows, log
 
 
 if __name__ == "__main__":

@@ -94,14 +94,17 @@ def test_first_rise_missing_fails():
         first_rise(time, np.zeros(11), 0.5)
 
 
-def rectifier_run(reverse1=0.02, reverse2=0.01, pulses2=1, freeze1=12, freeze2=20, code1=5, code2=9):
-    """A synthetic whole-circuit run with known figures."""
-    points_per_cycle = 2000
+def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), code=(5, 9), odd=None):
+    """A synthetic whole-circuit run with known figures.
+
+    odd maps (side, cycle) to "double", "empty", "short" or a reverse share for that cycle alone.
+    """
+    points_per_cycle = 4000
     cycles = 50
     time = np.linspace(0, cycles * PERIOD, cycles * points_per_cycle + 1)
-    phase = (time * FIN) % 1.0
     vout = np.full_like(time, 4.5)
     vectors = {"time": time, "v(vout)": vout}
+    odd = odd or {}
 
     # 1 mW from the rail
     vectors["v(vdds)"] = np.full_like(time, 1.8)
@@ -109,15 +112,36 @@ def rectifier_run(reverse1=0.02, reverse2=0.01, pulses2=1, freeze1=12, freeze2=2
     vectors["v(refs)"] = np.full_like(time, 1.2)
     vectors["i(vrefs)"] = np.zeros_like(time)
 
-    # side n conducts in its half, 10 mA forward, then a reverse tail while the gate is on
-    for side, reverse, pulses in ((1, reverse1, 1), (2, reverse2, pulses2)):
-        local = (phase - (0.0 if side == 1 else 0.5)) % 1.0
+    # side n conducts in its half: a half-sine of 10 mA forward, a reverse tail while the gate is on
+    # A turn-on spike of reverse current, 5% of the forward charge, lies before the forward peak.
+    for side in (1, 2):
+        shifted = time * FIN - (0.0 if side == 1 else 0.5)
+        cycle = np.floor(shifted)
+        local = shifted - cycle
         forward = (local > 0.1) & (local < 0.3)
+        spike = (local > 0.1) & (local < 0.102)
         tail = (local >= 0.3) & (local < 0.35)
-        current = np.where(forward, -0.01, 0.0) + np.where(tail, 0.01 * reverse * 0.2 / 0.05, 0.0)
+        forward_charge = 0.01 * 0.2 * PERIOD * 2 / np.pi
+        share = np.full_like(time, reverse[side - 1])
+        for (odd_side, odd_cycle), kind in odd.items():
+            if odd_side == side and not isinstance(kind, str):
+                share[cycle == odd_cycle] = kind
+        current = -0.01 * np.sin(np.pi * (local - 0.1) / 0.2) * forward
+        current += np.where(spike, 0.05 * forward_charge / (0.002 * PERIOD), 0.0)
+        current += np.where(tail, share * forward_charge / (0.05 * PERIOD), 0.0)
         gate = np.where(forward | tail, 4.5, 0.0)
-        if pulses == 2:
+        if split[side - 1]:
             gate = np.where((local > 0.2) & (local < 0.21), 0.0, gate)
+        for (odd_side, odd_cycle), kind in odd.items():
+            here = (cycle == odd_cycle) if odd_side == side else np.zeros_like(time, dtype=bool)
+            if kind == "double":
+                gate = np.where(here & (local > 0.2) & (local < 0.21), 0.0, gate)
+            elif kind == "empty":
+                gate = np.where(here, 0.0, gate)
+                current = np.where(here, 0.0, current)
+            elif kind == "short":
+                gate = np.where(here & ~((local > 0.1) & (local < 0.1 + 4e-9 * FIN)), 0.0, gate)
+                current = np.where(here, 0.0, current)
         vectors[f"i(vs{side})"] = current
         vectors[f"v(xdut.gn{side})"] = gate
         node = np.where(forward | tail, -0.5 + 2.0 * (local - 0.1), 4.8)
@@ -131,11 +155,11 @@ def rectifier_run(reverse1=0.02, reverse2=0.01, pulses2=1, freeze1=12, freeze2=2
     powergood = 4 * PERIOD
     vout[time < powergood / 2] = 0.0
     vectors["v(xdut.xcontrol.pg)"] = np.where(time > powergood, 4.5, 0.0)
-    vectors["v(f1)"] = np.where(time > powergood + freeze1 * PERIOD, 1.8, 0.0)
-    vectors["v(f2)"] = np.where(time > powergood + freeze2 * PERIOD, 1.8, 0.0)
-    for side, code in ((1, code1), (2, code2)):
+    vectors["v(f1)"] = np.where(time > powergood + freeze[0] * PERIOD, 1.8, 0.0)
+    vectors["v(f2)"] = np.where(time > powergood + freeze[1] * PERIOD, 1.8, 0.0)
+    for side in (1, 2):
         for bit in range(4):
-            vectors[f"v(c{side}b{bit})"] = np.full_like(time, 1.8 if code >> bit & 1 else 0.0)
+            vectors[f"v(c{side}b{bit})"] = np.full_like(time, 1.8 if code[side - 1] >> bit & 1 else 0.0)
     return vectors
 
 
@@ -145,25 +169,59 @@ def values(rows, name):
 
 def test_rectifier_figures_known_answers():
     print("rectifier figures: known output, efficiency and per-side figures")
-    rows = rectifier_figures.figures(rectifier_run(), VPEAK, FIN)
+    rows, log = rectifier_figures.figures(rectifier_run(), VPEAK, FIN)
     assert values(rows, "iout_ma")[0] == pytest.approx(20.0, rel=1e-9)
     assert values(rows, "vce_pct")[0] == pytest.approx(90.0, rel=1e-9)
     assert values(rows, "pce_pct")[0] == pytest.approx(100 * 4.5 ** 2 / 225 / 0.361, rel=1e-3)
     assert values(rows, "reverse_pct") == pytest.approx([2.0, 1.0], rel=2e-2)
-    assert values(rows, "pulses_per_cycle") == [1.0, 1.0]
+    assert values(rows, "pulses_per_cycle") == [1, 1, 1, 1]
+    assert values(rows, "pulse_min_ns") == pytest.approx([0.25 * PERIOD * 1e9] * 2, rel=1e-2)
     assert values(rows, "startup_cycles")[0] == pytest.approx(4.0, rel=1e-3)
     assert values(rows, "freeze_cycles") == pytest.approx([12.0, 20.0], rel=1e-3)
     assert values(rows, "final_code") == [5, 9]
     assert values(rows, "slope_v_per_us") == pytest.approx([2.0 * FIN * 1e-6] * 2, rel=1e-6)
+    assert sum("side 1 cycle at" in line for line in log) >= 40
 
 
 def test_rectifier_figures_sides_in_both_orders():
     print("rectifier figures: unequal sides are reported each on its own side, both orders")
-    rows = rectifier_figures.figures(rectifier_run(reverse1=0.005, reverse2=0.03, pulses2=2, freeze1=20, freeze2=12, code1=9, code2=5), VPEAK, FIN)
+    rows, _ = rectifier_figures.figures(rectifier_run(reverse=(0.005, 0.03), split=(False, True), freeze=(20, 12), code=(9, 5)), VPEAK, FIN)
     assert values(rows, "reverse_pct") == pytest.approx([0.5, 3.0], rel=2e-2)
-    assert values(rows, "pulses_per_cycle") == [1.0, 2.0]
+    assert values(rows, "pulses_per_cycle") == [1, 1, 2, 2]
     assert values(rows, "freeze_cycles") == pytest.approx([20.0, 12.0], rel=1e-3)
     assert values(rows, "final_code") == [9, 5]
+    rows, _ = rectifier_figures.figures(rectifier_run(split=(True, False)), VPEAK, FIN)
+    assert values(rows, "pulses_per_cycle") == [2, 2, 1, 1]
+
+
+def test_rectifier_doubled_cycle_beside_empty_fails():
+    print("rectifier figures: a doubled cycle beside an empty one gives counts 0 and 2")
+    rows, log = rectifier_figures.figures(rectifier_run(odd={(1, 30): "double", (1, 31): "empty"}), VPEAK, FIN)
+    assert values(rows, "pulses_per_cycle") == [0, 2, 1, 1]
+    assert any(": 2 pulses" in line for line in log) and any(": 0 pulses" in line for line in log)
+
+
+def test_rectifier_lone_short_pulse_fails():
+    print("rectifier figures: a cycle whose only pulse lasts 4 ns counts no full pulse")
+    rows, _ = rectifier_figures.figures(rectifier_run(odd={(2, 25): "short"}), VPEAK, FIN)
+    assert values(rows, "pulses_per_cycle") == [1, 1, 0, 1]
+    assert values(rows, "pulse_min_ns") == pytest.approx([0.25 * PERIOD * 1e9, 4.0], abs=2.0)
+    rows, _ = rectifier_figures.figures(rectifier_run(odd={(1, 40): "short"}), VPEAK, FIN)
+    assert values(rows, "pulses_per_cycle") == [0, 1, 1, 1]
+    assert values(rows, "pulse_min_ns") == pytest.approx([4.0, 0.25 * PERIOD * 1e9], abs=2.0)
+
+
+def test_rectifier_reverse_worst_cycle_both_orders():
+    print("rectifier figures: reverse charge is the worst cycle of the window, on each side, both orders")
+    for first, second in ((0.04, 0.002), (0.002, 0.04)):
+        rows, _ = rectifier_figures.figures(rectifier_run(reverse=(0.001, 0.001), odd={(1, 45): first, (2, 46): second}), VPEAK, FIN)
+        assert values(rows, "reverse_pct") == pytest.approx([100 * first, 100 * second], rel=2e-2)
+
+
+def test_rectifier_reverse_ignores_turn_on_charge():
+    print("rectifier figures: gate charge returned at turn-on is not reverse charge")
+    rows, _ = rectifier_figures.figures(rectifier_run(reverse=(0.0, 0.0)), VPEAK, FIN)
+    assert values(rows, "reverse_pct") == pytest.approx([0.0, 0.0], abs=1e-6)
 
 
 def test_rectifier_figures_never_frozen_fails():
@@ -225,13 +283,13 @@ def turnoff_run(delay1, delay2):
 def test_turnoff_delay_known_and_both_orders():
     print("turn-off figures: known delays on each side, in both orders")
     for first, second in ((30e-9, 45e-9), (45e-9, 30e-9)):
-        rows = turnoff_figures.figures(turnoff_run(first, second), 4.5, FIN)
+        rows, _ = turnoff_figures.figures(turnoff_run(first, second), 4.5, FIN)
         assert values(rows, "delay_ns") == pytest.approx([first * 1e9, second * 1e9], abs=0.2)
 
 
 def test_turnoff_early_is_negative():
     print("turn-off figures: a gate that falls before the zero crossing gives a negative delay")
-    rows = turnoff_figures.figures(turnoff_run(-20e-9, 10e-9), 4.5, FIN)
+    rows, _ = turnoff_figures.figures(turnoff_run(-20e-9, 10e-9), 4.5, FIN)
     assert values(rows, "delay_ns")[0] == pytest.approx(-20.0, abs=0.2)
 
 
