@@ -1,4 +1,10 @@
 comparator turn-on, turn-off and blanking delays
+.include ../cells/bias.spice
+.include ../cells/driver.spice
+.include ../cells/bridge.spice
+.include ../cells/detector.spice
+.include ../cells/level_down.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and bias
 VSUPPLY supply 0 {vout}
@@ -27,13 +33,16 @@ VINPUT input_source 0 PWL(0 {vout} 1u {vout} 1.02u 0.05 1.853u -0.2 2.1u -0.2 3.
 + 3.12u {vout} 3.6u {vout} 3.62u -0.2 3.65u -0.2 3.66u 0.3 4u 0.3)
 RINPUT input_source inp 0.5
 
-* comparator on its own supply meter, driver and the switch it drives
+* comparator on its own supply meter
 VMETER VOUT comparator_supply 0
 XCOMPARATOR inp 0 enable code0 code1 code2 code3 ib1 out comparator_supply 0 comparator
-* detector clock and level shifter inputs, estimated
-CDETECTOR out 0 50f
-CSHIFTER out 0 20f
+
+* its loads: driver and switch, detector clock, level shifter into a kit buffer
+CWIRE out 0 20f
 XDRIVER out gate VOUT 0 driver
+XDETECTOR out inp 0 enable late VOUT 0 detector
+XDOWN out out_logic vdd 0 level_down
+XBUFFER out_logic 0 0 vdd vdd out_buffered sky130_fd_sc_hd__buf_2
 VBRIDGE bridge_out 0 {vout}
 VSWITCH2 ac2 0 {vout}
 VGATE2 gate2 0 0

@@ -1,4 +1,10 @@
 offset DAC margin
+.include ../cells/bias.spice
+.include ../cells/driver.spice
+.include ../cells/bridge.spice
+.include ../cells/detector.spice
+.include ../cells/level_down.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and bias
 VSUPPLY supply 0 {vout}
@@ -31,12 +37,15 @@ VINPUT input_source 0 PWL(0 {vout} 0.5u {vout} 0.52u -0.2 0.8u -0.2 0.802u -0.14
 + 5.822u {vout} 6.2u {vout} 6.22u -0.2 6.5u -0.2 6.502u -0.12 14.002u 0.03)
 RINPUT input_source inp 0.5
 
-* comparator, driver and the switch it drives
+* comparator
 XCOMPARATOR inp 0 enable code0 code1 code2 code3 ib1 out VOUT 0 comparator
-* detector clock and level shifter inputs, estimated
-CDETECTOR out 0 50f
-CSHIFTER out 0 20f
+
+* its loads: driver and switch, detector clock, level shifter into a kit buffer
+CWIRE out 0 20f
 XDRIVER out gate VOUT 0 driver
+XDETECTOR out inp 0 enable late VOUT 0 detector
+XDOWN out out_logic vdd 0 level_down
+XBUFFER out_logic 0 0 vdd vdd out_buffered sky130_fd_sc_hd__buf_2
 VBRIDGE bridge_out 0 {vout}
 VSWITCH2 ac2 0 {vout}
 VGATE2 gate2 0 0

@@ -76,7 +76,7 @@ XMDECIDEOFF decide EN VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as
 * comparator output
 * on is high while INP is below the trip point
 * Logic from here on is near minimum width, its pmos stacks widened.
-* Each logic node carries a 5 fF wire estimate, as a drawn node would. With
+* The logic nodes take their wire capacitance from the extracted layout. With
 * device capacitance alone the flag and latch loops regenerate well within
 * one simulator step, and a step at the on edge can land the arm flag in its
 * other state.
@@ -84,47 +84,39 @@ XMONN on decide VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=
 XMONP on decide VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMONBN on_b on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMONBP on_b on VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimates
-CWIREON on VSS 5f
-CWIREONB on_b VSS 5f
 
 * enable inverter
 XMENN enable_b EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMENP enable_b EN VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimate
-CWIREENB enable_b VSS 5f
 
 * start-up hold
 * The latch and the arm flag are held reset for about 350 ns after EN rises.
 * The stages can pass a false on while their currents start.
-* weak source, about 0.3 uA
-XMREADYI ready_source IB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.25 as=0.25 pd=2 ps=2
+* quarter unit, 0.5 uA, on the unit array's gate line
+XMREADYI ready_source IB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
 XMREADYP ready_ramp enable_b ready_source VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMREADYN ready_ramp enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* 15 um2 gate capacitor
-XMREADYC VSS ready_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2.5 ad=3 as=3 pd=13 ps=13
+* 29 um2 gate capacitor, the blanking capacitor's size
+XMREADYC VSS ready_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3.6 ad=4 as=4 pd=17 ps=17
 XMREADYBN ready_b ready_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMREADYBP ready_b ready_ramp VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimate
-CWIREREADYB ready_b VSS 5f
 
 * arm sense on INP
-* The pmos passes INP only above about 2 V, and the nmos holds the sense node
-* below VOUT less a threshold, so no gate sees INP beyond the rails.
-XMARMP sense_pass bias_n INP INP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+* The pmos well sits on VOUT, because INP falls to -1.5 V in the body-diode
+* start-up and a well on INP would forward-bias its diode to the substrate.
+* With the gate on VSS the body effect sets the pass point at about 0.4 to
+* 0.6 of VOUT. The nmos holds the sense node below VOUT less a threshold.
+XMARMP sense_pass VSS INP VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XMARMN sense_pass VOUT sense VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 * 0.3 uA pull-down
 XMARMSINK sense bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.25 as=0.25 pd=2 ps=2
 * schmitt input, a current-source load and extra pull-down while high
-XMSCHLOAD sense_out IB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.25 as=0.25 pd=2 ps=2
+XMSCHLOAD sense_out IB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
 XMSCH1 sense_out sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XMSCH2 sense_low sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMSCH3 sense_out high sense_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMHIGHN high sense_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMHIGHP high sense_out VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimates
-CWIRESENSE sense_out VSS 5f
-CWIREHIGH high VSS 5f
 
 * arm flag
 * Set by INP high, cleared by OUT or during the start-up hold. OUT rises two
@@ -143,10 +135,6 @@ XMARMBPB arm_b arm arm_b_stack VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 
 * INP is high during the start-up hold.
 XMARMINVN arm_inverted arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMARMINVP arm_inverted arm VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimates
-CWIREARM arm VSS 5f
-CWIREARMB arm_b VSS 5f
-CWIREARMINV arm_inverted VSS 5f
 
 * set request
 * The switching input takes the pmos next to the output in each stack, so
@@ -155,8 +143,6 @@ XMSETNA set arm_inverted VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 a
 XMSETNB set on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMSETPA set_stack arm_inverted VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMSETPB set on_b set_stack VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* wire estimate
-CWIRESET set VSS 5f
 
 * reset request
 * comparator off once the blanking has run out
@@ -164,8 +150,6 @@ XMRSTNA reset blank_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0
 XMRSTNB reset on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMRSTPA reset_stack blank_b VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMRSTPB reset on reset_stack VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* wire estimate
-CWIRERESET reset VSS 5f
 
 * nor latch
 XMQNA q reset VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -178,9 +162,6 @@ XMQBNA q_b set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3
 XMQBNB q_b q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMQBPA q_b_stack set VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMQBPB q_b q q_b_stack VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* wire estimates
-CWIREQ q VSS 5f
-CWIREQB q_b VSS 5f
 
 * blanking delay
 * After a set a 1 uA starved pull-up charges the capacitor, and the reset
@@ -193,8 +174,6 @@ XMBLANKN blank_ramp q_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as
 XMBLANKC VSS blank_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3.6 ad=4 as=4 pd=17 ps=17
 XMBLANKBN blank_b blank_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMBLANKBP blank_b blank_ramp VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimate
-CWIREBLANKB blank_b VSS 5f
 
 * output buffer
 * Taken from q, which stays low while both latch inputs are high.
@@ -208,9 +187,6 @@ XMOUTP OUT out_b VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 
 * minimum, for about 35 fF of steering gates and wire
 XMSTEERENN steer_enable out_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMSTEERENP steer_enable out_b VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimates, steer_enable runs to the steering gates
-CWIREOUTB out_b VSS 5f
-CWIRESTEER steer_enable VSS 10f
 
 * steering control
 * A group's units go to the input branch while the latch is set and its bit
@@ -239,15 +215,6 @@ XMSTEER3PA steer_in_b3 steer_enable VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l
 XMSTEER3PB steer_in_b3 D3 VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMDUMPGATE3N steer_dump3 steer_in_b3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMDUMPGATE3P steer_dump3 steer_in_b3 VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* wire estimate, steering lines across the unit array
-CSTEERIN0 steer_in_b0 VSS 10f
-CSTEERDUMP0 steer_dump0 VSS 10f
-CSTEERIN1 steer_in_b1 VSS 10f
-CSTEERDUMP1 steer_dump1 VSS 10f
-CSTEERIN2 steer_in_b2 VSS 10f
-CSTEERDUMP2 steer_dump2 VSS 10f
-CSTEERIN3 steer_in_b3 VSS 10f
-CSTEERDUMP3 steer_dump3 VSS 10f
 
 * offset DAC
 * 2 uA units, each with its own pair of minimum switches
