@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was built, with its cause and the fix that stands in the sources.
+Each note is a failure met while the design was built, with its cause and the fix that stands in the sources.
 
 Calibration clock counted twice
 -------------------------------
@@ -13,11 +13,11 @@ In the first whole-circuit run both comparator outputs went high about 70 ns aft
 
 Cycles missed at ss_cold and ff_cold
 ------------------------------------
-In the whole-circuit run the comparator missed one cycle in five at ss_cold and most cycles at ff_cold, so the body diode carried those half-cycles and 85% of one side's charge flowed in reverse. At the "on" edge the arm flag fell from VOUT to 0 V within one 0.5 ns simulator step while nothing that drives it had switched. With device capacitance alone the flag's loop regenerates well inside one step, so the step equations have a second, flipped solution. Every logic and latch node of the comparator now carries a 5 fF wire estimate, as a drawn node would, and the arm flag is cleared by OUT, so the set request lasts until the latch has flipped.
+In the whole-circuit run the comparator missed one cycle in five at ss_cold and most cycles at ff_cold, so the body diode carried those half-cycles and 85% of one side's charge flowed in reverse. At the "on" edge the arm flag fell from VOUT to 0 V within one 0.5 ns simulator step while nothing that drives it had switched. With device capacitance alone the flag's loop regenerates well inside one step, so the step equations have a second, flipped solution. Every logic and latch node of the schematic comparator was given a 5 fF wire estimate, as a drawn node would have, and the arm flag is cleared by OUT, so the set request lasts until the latch has flipped. The drawn comparator's extracted capacitance, 10 to 50 fF a logic node, has since replaced the estimates.
 
 Latch mis-solved with the default truncation error
 --------------------------------------------------
-With ngspice's default trtol of 7, and also with 2, a long step across a latch or blanking edge skipped whole gate pulses at ss_hot, and the same run with different saved vectors gave a different pulse train. The whole-circuit and turn-off decks set trtol=1, which costs about 35% more CPU. The offset and delay benches, whose inputs sit near the trip point for microseconds, also tighten reltol to 3e-4.
+With ngspice's default trtol of 7, and also with 2, a long step across a latch or blanking edge skipped whole gate pulses at ss_hot, and the same run with different saved vectors gave a different pulse train. The whole-circuit and turn-off decks set trtol=1, which costs about 35% more CPU, and later moved to gear integration (see "Lone and doubled gate pulses under trapezoidal integration"). The offset and delay benches, whose inputs sit near the trip point for microseconds, also tighten reltol to 3e-4.
 
 Reverse-current detector offset at 0 V input
 --------------------------------------------
@@ -38,6 +38,26 @@ A transient with a 2 ns print step took about 18 CPU-minutes for 50 cycles, beca
 Planted DAC fault that the margin row could not see
 ---------------------------------------------------
 A DAC whose MSB never enters the input branch keeps 7 units of range, and the margin row normalises by the measured range, so it fails only where the nominal margin lies below 8.9 LSB. This comparator has 10.8 to 11.7 LSB at its worst samples, so that slip would pass. The planted fault instead ties the gates of the MSB steering switches to VSS, the slip of wiring a PMOS switch's gate to the wrong rail: the eight MSB units then stay in the input branch at every code, the range still shrinks to 7 units and the code-0 trip moves by about 8 LSB. The offset bench's code-0 ramp runs from -120 mV to +30 mV so that the faulted trip is found and reported as a failing margin instead of voiding the run.
+
+Lone and doubled gate pulses under trapezoidal integration
+----------------------------------------------------------
+At ss_cold the whole-circuit run gave a 3.7 ns gate pulse 4 ns ahead of the real one in one cycle on each side, and at ff_cold a lone 4.1 ns pulse left a half-cycle to the body diode, and one cycle had no pulse at all. Saving the latch nodes showed the cause. At 28.286 us on side 1 at ss_cold a single 2.6 ns step took q from 0 V to 3.6 V and the arm flag from 3.8 V to 0.08 V while the set request and the comparator's on signal stayed at 0 V, and the next step took them back. No path in the circuit does that, so trapezoidal integration had found a second solution of the step equations. With gear integration at the same 10 ns step cap, both corners give exactly one pulse of at least 590 ns in every cycle. Halving the step cap to 5 ns leaves the pulse train, codes and freeze cycles unchanged and moves PCE by 0.04 points, at 12 to 20% more CPU. ngspice holds trtol at 1 in any deck with XSPICE devices, so the whole-circuit deck cannot relax it. The turn-off deck, which has none, still gave 2 to 7 ns pulses at ff_cold and ss_cold with gear at the default trtol of 7, so it keeps trtol=1. Both decks now use gear, which cost 10% more CPU than trapezoidal integration in the whole-circuit deck at ss_cold and 23% more in the turn-off deck at ff_cold.
+
+Switching row that averaged
+---------------------------
+pulses_per_cycle divided a ten-cycle pulse count by ten, so a doubled cycle beside an empty one read 1, and a 4 ns pulse counted as a good one. The figure now counts each cycle on its own, from the first whole cycle that starts at least 1 us after power-good to the end of the run, and prints two values that the switching row judges: the lowest count of pulses of at least 100 ns, the blanking time's lower bound, and the highest count of pulses of any width.
+
+Reverse charge that measured the gate charge
+--------------------------------------------
+reverse_pct summed the reverse current of ten cycles while the gate was high. Almost all of it was gate charge returning through the source within 20 ns of turn-on, a floor of 0.008 to 0.018% that did not move with the code. The figure now integrates the reverse current from each cycle's forward peak while the gate is on, and reports the worst of the last ten cycles.
+
+Arm sense well on the switch node
+---------------------------------
+XMARMP had its n-well on INP, which falls to -1.5 V during the body-diode start-up. The well-to-substrate diode that this forward-biases is in no MOS model, so neither the start-up run nor LVS could show it. The well now sits on VOUT. The body effect then raised the pass point from 0.61 to 0.69 of VOUT at ss_cold with the gate on bias_n, so the gate moved to VSS, which puts the pass point at 0.39 to 0.61 of VOUT from VOUT = 2.4 V up (arm bench).
+
+Weak nodes slowed by their wires
+--------------------------------
+The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at ss_cold against 10.8 ns for the schematic, and a blanking time of 202 ns, above its 200 ns bound. The decision node is charged by 6 uA and the blanking ramp by 1 uA, and that placement gave them 37 fF and 20 fF of wire. The decision sink, its load and the on inverter now sit together, and each logic gate's nmos lies under its pmos, so that decide carries 14 fF and the logic nets 10 to 25 fF. The comparator_delay bench on the extracted comparator then gives 22.4 ns at ss_cold and 30.4 ns at ss_hot, with a blanking time of 124 to 137 ns.
 
 Budgets against the first cut
 -----------------------------

@@ -42,3 +42,43 @@ The plan was reviewed against the specification and its limits before any circui
      - medium
      - The whole-circuit deck stops at 50 cycles, faults aim at short benches, and CI prints the time of each step.
      - .ci/run step times. On this 8-core machine CI took 27 minutes of wall time and 122 CPU-minutes; the README lists each bench's CPU time at tt
+
+Review of the first landing
+---------------------------
+
+The first cut was read as a designer reads it, from its netlists, benches, measurement code and the corner waveforms of a clean-clone CI run. Each finding below came with its failing case, and each fix stands in the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_cold a 3.7 ns gate pulse came 4 ns ahead of the real one on both sides in cycle 5, with the switch node still at +9 mV. At ff_cold a lone 4.1 ns pulse left the half-cycle to the body diode, and one cycle had no pulse. Each short pulse is also a calibration clock edge.
+     - high
+     - The saved latch nodes show trapezoidal integration flipping q and the arm flag within one step with no set request, so the step equations were mis-solved. The whole-circuit and turn-off decks use gear integration at the same 10 ns step cap.
+     - rectifier bench at every corner, per cycle (switching row); turnoff bench
+   * - L2
+     - pulses_per_cycle divided a ten-cycle count by ten, so a doubled cycle beside an empty one read 1 and a 4 ns pulse counted as a good one.
+     - high
+     - Each cycle from the first whole cycle after power-good and the start-up hold is counted on its own. The lowest count of pulses of at least 100 ns and the highest count of pulses of any width are both judged.
+     - switching row; own tests with a doubled cycle beside an empty one and with a lone 4 ns pulse
+   * - L3
+     - reverse_pct was almost all gate charge returned through the source within 20 ns of turn-on, a floor of 0.008 to 0.018% that did not move with the code.
+     - medium
+     - Reverse charge is integrated from each cycle's forward peak while the gate is on, and the worst of the last ten cycles is reported.
+     - reverse_charge row; own tests with a turn-on spike and with unequal worst cycles in both orders
+   * - L4
+     - XMARMP had its n-well on INP, which falls to -1.5 V in the body-diode start-up. The well-to-substrate diode that this forward-biases is in no MOS model, so neither the start-up run nor LVS would show it.
+     - medium
+     - The well is on VOUT, and the gate moved from bias_n to VSS so that the pass point stays between 0.39 and 0.61 of VOUT from 2.4 V up (arm bench, extracted comparator, tt and ss_cold).
+     - startup row at every corner; LVS of the drawn comparator
+   * - C1
+     - The cal_code row would take its codes from the model's own run, which starts near the active VOUT. A start-up from VOUT = 0 in which a detector reads 0 once would freeze a side at code 0 where about 4 is best, with every other row still met.
+     - medium
+     - The model's code_error takes the codes frozen in a transistor run from coil on at VOUT = 0, and a side not frozen by the end of the run fails the row. The model is not built yet, so cal_code stands in the pending list with this rule.
+     - cal_code row, not built
