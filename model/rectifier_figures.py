@@ -57,7 +57,7 @@ def reverse_share(time, current, gate, begin, end):
 
 
 def figures(vectors, vpeak, fin):
-    """Return [(name, value)] for the rectifier bench from its saved vectors."""
+    """Return the rectifier bench's figures [(name, value)] and a log line a cycle."""
     time = vectors["time"]
     period = 1.0 / fin
     stop = time[-1]
@@ -98,6 +98,7 @@ def figures(vectors, vpeak, fin):
             raise MeasureError(f"side {side} has {max(len(starts) - 1, 0)} whole cycles after power-good")
         found = pulses(time, gate)
         counts = pulse_counts(starts, found)
+        # A cycle with no channel current has no share, and the switching row reports it.
         shares = []
         last = len(counts) - CYCLES_MEASURED
         for index, (begin, end) in enumerate(zip(starts[:-1], starts[1:])):
