@@ -19,7 +19,7 @@ VENABLE enable_source 0 PWL(0 0 50n 0 52n {vout})
 RENABLE enable_source enable 1k
 
 * code 15 for the first ramp, code 0 once the latch has reset
-VCODE code_source 0 PWL(0 {vout} 5.9u {vout} 5.902u 0)
+VCODE code_source 0 PWL(0 {vout} 2.9u {vout} 2.902u 0)
 RCODE0 code_source code0 1k
 RCODE1 code_source code1 1k
 RCODE2 code_source code2 1k
@@ -27,14 +27,14 @@ RCODE3 code_source code3 1k
 
 * switch node
 * Each phase arms the latch with INP high, sets it with INP at -0.2 V and
-* ramps at 20 mV/us once the blanking has run out, first at code 15 from
+* ramps at 50 mV/us once the blanking has run out, first at code 15 from
 * -140 mV to -40 mV, then at code 0 from -120 mV to 30 mV. The ramp moves
-* 0.4 mV within the comparator's delay, the same at both codes, so the LSB
-* does not see it.
+* about 1 mV within the comparator's delay, the same at both codes, so the
+* LSB does not see it.
 * The code-0 ramp reaches 16 LSB below zero, so that a DAC with a unit group
 * stuck in the input branch still trips inside it and reports its margin.
-VINPUT input_source 0 PWL(0 {vout} 0.5u {vout} 0.52u -0.2 0.8u -0.2 0.802u -0.14 5.802u -0.04
-+ 5.822u {vout} 6.2u {vout} 6.22u -0.2 6.5u -0.2 6.502u -0.12 14.002u 0.03)
+VINPUT input_source 0 PWL(0 {vout} 0.5u {vout} 0.52u -0.2 0.8u -0.2 0.802u -0.14 2.802u -0.04
++ 2.822u {vout} 3.2u {vout} 3.22u -0.2 3.5u -0.2 3.502u -0.12 6.502u 0.03)
 RINPUT input_source inp 0.5
 
 * comparator
@@ -56,10 +56,10 @@ XBRIDGE ac1 ac2 bridge_out gate gate2 0 0 0 bridge
 .csparam half={vout/2}
 .csparam high={vout}
 
-* tight truncation error
+* KLU and a tight truncation error
 * With the default trtol a long step across a latch or blanking edge can land
 * the latch in its other state and report a false early reset.
-.option trtol=1 reltol=3e-4
+.option klu trtol=1 reltol=3e-4
 
 .control
 save v(inp) v(out) v(gate)
@@ -73,11 +73,11 @@ let setfast = -1
 let veff0 = 1
 
 * slow ramps, 20 ns steps at most
-tran 5n 14.002u 0 20n
+tran 5n 6.502u 0 20n
 meas tran set15 when v(out)=$&half rise=1 from=0.5u to=0.8u
-meas tran set0 when v(out)=$&half rise=1 from=6.2u to=6.5u
-meas tran trip15 find v(inp) when v(out)=$&half fall=1 from=0.8u to=5.802u
-meas tran trip0 find v(inp) when v(out)=$&half fall=1 from=6.5u to=14.002u
+meas tran set0 when v(out)=$&half rise=1 from=3.2u to=3.5u
+meas tran trip15 find v(inp) when v(out)=$&half fall=1 from=0.8u to=2.802u
+meas tran trip0 find v(inp) when v(out)=$&half fall=1 from=3.5u to=6.502u
 
 * stop unless the latch set and each trip lies inside its ramp
 if set15 < 0 | set0 < 0
@@ -99,10 +99,10 @@ set lsb_value = $&lsb
 set trip0_value = $&trip0
 set trip15_value = $&trip15
 
-* fast ramp at code 0, 0.8 V/us, 1 ns steps at most
+* fast ramp at code 0, 0.8 V/us, 2 ns steps at most
 alter @VCODE[pwl] = [ 0 0 2u 0 ]
 alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.75u -0.2 1.125u 0.1 1.15u 0.1 ]
-tran 0.5n 1.15u 0 1n
+tran 0.5n 1.15u 0 2n
 meas tran setfast when v(out)=$&half rise=1 from=0.5u to=0.75u
 meas tran veff0 find v(inp) when v(gate)=$&half fall=1 from=0.75u to=1.15u
 if setfast < 0

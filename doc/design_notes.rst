@@ -41,7 +41,7 @@ A DAC whose MSB never enters the input branch keeps 7 units of range, and the ma
 
 Lone and doubled gate pulses under trapezoidal integration
 ----------------------------------------------------------
-At ss_cold the whole-circuit run gave a 3.7 ns gate pulse 4 ns ahead of the real one in one cycle on each side, and at ff_cold a lone 4.1 ns pulse left a half-cycle to the body diode, and one cycle had no pulse at all. Saving the latch nodes showed the cause. At 28.286 us on side 1 at ss_cold a single 2.6 ns step took q from 0 V to 3.6 V and the arm flag from 3.8 V to 0.08 V while the set request and the comparator's on signal stayed at 0 V, and the next step took them back. No path in the circuit does that, so trapezoidal integration had found a second solution of the step equations. With gear integration at the same 10 ns step cap, both corners give exactly one pulse of at least 590 ns in every cycle. Halving the step cap to 5 ns leaves the pulse train, codes and freeze cycles unchanged and moves PCE by 0.04 points, at 12 to 20% more CPU. ngspice holds trtol at 1 in any deck with XSPICE devices, so the whole-circuit deck cannot relax it. The turn-off deck, which has none, still gave 2 to 7 ns pulses at ff_cold and ss_cold with gear at the default trtol of 7, so it keeps trtol=1. Both decks now use gear, which cost 10% more CPU than trapezoidal integration in the whole-circuit deck at ss_cold and 23% more in the turn-off deck at ff_cold.
+At ss_cold the whole-circuit run gave a 3.7 ns gate pulse 4 ns ahead of the real one in one cycle on each side, and at ff_cold a lone 4.1 ns pulse left a half-cycle to the body diode, and one cycle had no pulse at all. The whole-circuit deck was rerun on the schematic comparator with its latch nodes saved, which showed the cause. At 28.286 us on side 1 at ss_cold a single 2.6 ns step took q from 0 V to 3.6 V and the arm flag from 3.8 V to 0.08 V while the set request and the comparator's on signal stayed at 0 V, and the next step took them back. No path in the circuit does that, so trapezoidal integration had found a second solution of the step equations. With gear integration at the same 10 ns step cap, both corners give exactly one pulse of at least 590 ns in every cycle. Halving the step cap to 5 ns leaves the pulse train, codes and freeze cycles unchanged and moves PCE by 0.04 points, at 12 to 20% more CPU. ngspice holds trtol at 1 in any deck with XSPICE devices, so the whole-circuit deck cannot relax it. The turn-off deck, which has none, still gave 2 to 7 ns pulses at ff_cold and ss_cold with gear at the default trtol of 7, so it keeps trtol=1. Both decks now use gear, which cost 10% more CPU than trapezoidal integration in the whole-circuit deck at ss_cold and 23% more in the turn-off deck at ff_cold.
 
 Switching row that averaged
 ---------------------------
@@ -53,11 +53,11 @@ reverse_pct summed the reverse current of ten cycles while the gate was high. Al
 
 Arm sense well on the switch node
 ---------------------------------
-XMARMP had its n-well on INP, which falls to -1.5 V during the body-diode start-up. The well-to-substrate diode that this forward-biases is in no MOS model, so neither the start-up run nor LVS could show it. The well now sits on VOUT. The body effect then raised the pass point from 0.61 to 0.69 of VOUT at ss_cold with the gate on bias_n, so the gate moved to VSS, which puts the pass point at 0.39 to 0.61 of VOUT from VOUT = 2.4 V up (arm bench).
+XMARMP had its n-well on INP, which falls to -1.5 V during the body-diode start-up. The well-to-substrate diode that this forward-biases is in no MOS model, so neither the start-up run nor LVS could show it. The well now sits on VOUT. The body effect then raised the pass point from 0.61 to 0.69 of VOUT at ss_cold with the gate on bias_n, so the gate moved to VSS, which puts the pass point at 0.38 to 0.61 of VOUT from VOUT = 2.4 V up (`signoff sim signoff/rectifier.toml arm`, extracted comparator, all four corners).
 
 Weak nodes slowed by their wires
 --------------------------------
-The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at ss_cold against 10.8 ns for the schematic, and a blanking time of 202 ns, above its 200 ns bound. The decision node is charged by 6 uA and the blanking ramp by 1 uA, and that placement gave them 37 fF and 20 fF of wire. The decision sink, its load and the on inverter now sit together, and each logic gate's nmos lies under its pmos, so that decide carries 14 fF and the logic nets 10 to 25 fF. The comparator_delay bench on the extracted comparator then gives 22.4 ns at ss_cold and 30.4 ns at ss_hot, with a blanking time of 124 to 137 ns.
+The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at ss_cold against 10.8 ns for the schematic, and a blanking time of 202 ns, above its 200 ns bound. The decision node is charged by 6 uA and the blanking ramp by 1 uA, and that placement gave them 37 fF and 20 fF of wire. The decision sink, its load and the on inverter now sit together, and each logic gate's nmos lies under its pmos, so that decide carries 14 fF and the logic nets 10 to 25 fF. The comparator_delay bench on the extracted comparator then gives 22.4 ns at ss_cold and 30.4 ns at ss_hot, with a blanking time of 124 to 137 ns (`signoff run signoff/comparator.toml` in CI).
 
 Budgets against the first cut
 -----------------------------

@@ -75,7 +75,7 @@ The first cut was read as a designer reads it, from its netlists, benches, measu
    * - L4
      - XMARMP had its n-well on INP, which falls to -1.5 V in the body-diode start-up. The well-to-substrate diode that this forward-biases is in no MOS model, so neither the start-up run nor LVS would show it.
      - medium
-     - The well is on VOUT, and the gate moved from bias_n to VSS so that the pass point stays between 0.39 and 0.61 of VOUT from 2.4 V up (arm bench, extracted comparator, tt and ss_cold).
+     - The well is on VOUT, and the gate moved from bias_n to VSS so that the pass point stays between 0.38 and 0.61 of VOUT from 2.4 V up (arm bench, extracted comparator, all four corners).
      - startup row at every corner; LVS of the drawn comparator
    * - C1
      - The cal_code row would take its codes from the model's own run, which starts near the active VOUT. A start-up from VOUT = 0 in which a detector reads 0 once would freeze a side at code 0 where about 4 is best, with every other row still met.
