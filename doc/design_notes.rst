@@ -41,7 +41,7 @@ A DAC whose MSB never enters the input branch keeps 7 units of range, and the ma
 
 Lone and doubled gate pulses under trapezoidal integration
 ----------------------------------------------------------
-At ss_cold the whole-circuit run gave a 3.7 ns gate pulse 4 ns ahead of the real one in one cycle on each side, and at ff_cold a lone 4.1 ns pulse left a half-cycle to the body diode, and one cycle had no pulse at all. The whole-circuit deck was rerun on the schematic comparator with its latch nodes saved, which showed the cause. At 28.286 us on side 1 at ss_cold a single 2.6 ns step took q from 0 V to 3.6 V and the arm flag from 3.8 V to 0.08 V while the set request and the comparator's on signal stayed at 0 V, and the next step took them back. No path in the circuit does that, so trapezoidal integration had found a second solution of the step equations. With gear integration at the same 10 ns step cap, both corners give exactly one pulse of at least 590 ns in every cycle. Halving the step cap to 5 ns leaves the pulse train, codes and freeze cycles unchanged and moves PCE by 0.04 points, at 12 to 20% more CPU. ngspice holds trtol at 1 in any deck with XSPICE devices, so the whole-circuit deck cannot relax it. The turn-off deck, which has none, still gave 2 to 7 ns pulses at ff_cold and ss_cold with gear at the default trtol of 7, so it keeps trtol=1. Both decks now use gear, which cost 10% more CPU than trapezoidal integration in the whole-circuit deck at ss_cold and 23% more in the turn-off deck at ff_cold.
+At ss_cold the whole-circuit run gave a 3.7 ns gate pulse 4 ns ahead of the real one in one cycle on each side, and at ff_cold a lone 4.1 ns pulse left a half-cycle to the body diode, and one cycle had no pulse at all. The whole-circuit deck was rerun on the schematic comparator with its latch nodes saved, which showed the cause. At 28.286 us on side 1 at ss_cold a single 2.6 ns step took q from 0 V to 3.6 V and the arm flag from 3.8 V to 0.08 V while the set request and the comparator's on signal stayed at 0 V, and the next step took them back. No path in the circuit does that, so trapezoidal integration had found a second solution of the step equations. With gear integration at the same 10 ns step cap, both corners give exactly one pulse of at least 590 ns in every cycle. Halving the step cap to 5 ns leaves the pulse train, codes and freeze cycles unchanged and moves PCE by 0.04 points, at 12 to 20% more CPU. ngspice holds trtol at 1 in any deck with XSPICE devices, so the whole-circuit deck cannot relax it. The turn-off deck, which has none, still gave 2 to 7 ns pulses at ff_cold and ss_cold with gear at the default trtol of 7, so it keeps trtol=1. Both decks now use gear, which cost 10% more CPU than trapezoidal integration in the whole-circuit deck at ss_cold and 23% more in the turn-off deck at ff_cold. The quiescent deck holds every latch still and keeps the default integration.
 
 Switching row that averaged
 ---------------------------
@@ -61,7 +61,7 @@ The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at 
 
 Budgets against the first cut
 -----------------------------
-Some of the plan's first-cut budgets proved wrong once the blocks were simulated. The figures come from the block benches named in the last column, at the corners given.
+Some of the plan's first-cut budgets proved wrong once the blocks were simulated. The first-cut figures come from the schematic comparator, the drawn ones from its extracted netlist, both from the block benches named in the last column at the corners given.
 
 .. list-table::
    :header-rows: 1
@@ -69,34 +69,42 @@ Some of the plan's first-cut budgets proved wrong once the blocks were simulated
    * - Budget
      - Plan
      - First cut
+     - Drawn comparator
      - Source
    * - NMOS switch on-resistance, tt, 4.5 V gate
      - 0.5 ohm for 3.5 mm
      - 0.52 ohm channel, 0.57 ohm with the routing estimate
+     - unchanged
      - bridge bench
    * - Driver delay to the gate's 50% point
      - 5 ns
      - 0.9 to 1.3 ns
-     - comparator_delay bench, four corners
+     - 0.89 ns at ss_cold, 1.19 ns at ss_hot
+     - comparator_delay bench
    * - Zero crossing to gate, code 0, 0.3 V/us
      - 38 ns at ss
      - 11.2 ns at ss_cold, 14.8 ns at ss_hot
+     - 22.4 ns at ss_cold, 30.4 ns at ss_hot
      - comparator_delay bench
    * - Turn-off delay on the coil, code 0, 4.5 V peak
      - 38 ns
      - 9.9 ns at ss_cold, 13.8 ns at ss_hot
+     - 20.2 ns at ss_cold, 27.2 ns at ss_hot
      - turnoff bench
    * - Nominal LSB
      - 4.5 mV
      - 5.47 mV at tt, 4.25 mV at the worst ss_cold sample
+     - 4.37 mV at the worst ss_cold sample, 4.13 mV at the worst ff_cold sample
      - offset bench
    * - Control quiescent, tt
      - 505 uA
      - 458 uA
+     - 460.7 uA
      - quiescent bench
-   * - CPU of the 50-cycle whole-circuit run, tt
-     - 8 min
-     - about 15 min with trtol=1
+   * - CPU of the whole-circuit run, tt
+     - 8 min for 50 cycles
+     - about 15 min for 50 cycles with trtol=1
+     - 27.7 min for 40 cycles with gear
      - rectifier bench
 
-The NMOS switch is 4% over its resistance budget and dc_output is still met (20.44 mA). Because the turn-off delay is a third of the plan's, the uncalibrated reverse charge is far below the plan's 2.2%, and the calibration freezes at code 0 to 2.
+The NMOS switch is 4% over its resistance budget and dc_output is still met (20.43 mA). Because the drawn comparator's turn-off delay is still well below the plan's 38 ns, the uncalibrated reverse charge is far below the plan's 2.2%, and the calibration freezes at code 0 to 2.

@@ -25,55 +25,67 @@ Two cross-coupled PMOS switches and two NMOS active diodes form the bridge. Each
     Q1, PG, LATE1, LATE2 --level_down--> cal_ctrl --CODE1, CODE2--level_up--> comparators
 ```
 
-| Block | File | Function |
-|---|---|---|
-| bridge | cells/bridge.spice | MP1, MP2, MN1, MN2, each 30 parallel instances |
-| comparator | cells/comparator.spice | common-gate comparator, switched-current DAC, NOR latch with blanking and re-arm |
-| driver | cells/driver.spice | tapered inverters into the 6 pF switch gate |
-| detector | cells/detector.spice | delay chain matched to the driver, latched comparator, LATE latch |
-| powergood | cells/powergood.spice | res_high_po divider and hysteretic comparator, 2.7 V rise, 2.4 V fall |
-| bias | cells/bias.spice | mirrors of the bench's 10 uA |
-| level_up, level_down | cells/level_up.spice, cells/level_down.spice | VDD to VOUT and VOUT to VDD |
-| cal_ctrl | rtl/cal_ctrl.sv | calibration logic, co-simulated through d_cosim |
-| hierarchy | cells/active_diode.spice, cells/control.spice, cells/rectifier.spice | connections only |
+| Block | File | Function | View simulated |
+|---|---|---|---|
+| bridge | cells/bridge.spice | MP1, MP2, MN1, MN2, each 30 parallel instances | schematic |
+| comparator | cells/comparator.spice, layout/comparator.py | common-gate comparator, switched-current DAC, NOR latch with blanking and re-arm | extracted layout |
+| driver | cells/driver.spice | tapered inverters into the 6 pF switch gate | schematic |
+| detector | cells/detector.spice | delay chain matched to the driver, latched comparator, LATE latch | schematic |
+| powergood | cells/powergood.spice | res_high_po divider and hysteretic comparator, 2.7 V rise, 2.4 V fall | schematic |
+| bias | cells/bias.spice | mirrors of the bench's 10 uA | schematic |
+| level_up, level_down | cells/level_up.spice, cells/level_down.spice | VDD to VOUT and VOUT to VDD | schematic |
+| cal_ctrl | rtl/cal_ctrl.sv | calibration logic, co-simulated through d_cosim | RTL |
+| hierarchy | cells/active_diode.spice, cells/control.spice, cells/rectifier.spice | connections only | |
+
+Schematics are simulated with junction areas on every device and estimated wire loads on the nets between blocks. The comparator is simulated everywhere as the netlist that signoff extracts from its layout, with its wiring capacitance.
+
+No block contains a feedback amplifier or a self-biased circuit: the bias current and the power-good reference come from the bench, and the comparators and the detector run open loop, so there is no loop whose stability must be shown. The start-up that the design does have, from VOUT = 0 through the body diodes to power-good, is the startup row below.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rectifier.toml`, on the schematic with junction areas and estimated wire loads, with the logic co-simulated. Nothing is drawn yet. A row marked missed stands in signoff/pending.
-
-The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated. The figures are from `signoff run signoff/rectifier.toml` as .ci/run ran it on a clean clone, with the verdict SIGNOFF OPEN.
+The figures come from the CI run of 19 December 2026 on a clean clone: `signoff run signoff/rectifier.toml` (verdict SIGNOFF OPEN, every failing item in signoff/pending) and `signoff run signoff/comparator.toml` (verdict SIGNOFF PASS). Each whole-circuit figure is from 40 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparators extracted. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| dc_output, load current (mA) | >= 20 | 20.44 | | | | met |
-| switching, gate pulses per cycle, each side | 1 | 1 | 1 | 1 | 1 | met |
-| startup, cycles from coil on to power-good | <= 50 | 1.81 | 2.78 | 2.49 | 1.35 | met |
-| pce (%) | >= 80 | 95.48 | 95.56 | 94.52 | 96.11 | met |
-| vce (%) | >= 85 | 91.97 | 92.16 | 91.23 | 92.42 | met |
-| reverse_charge, worse side (%) | <= 2 | 0.011 | 0.012 | 0.008 | 0.018 | met |
-| cal_freeze, cycles from power-good to frozen | <= 64 | 11.9 | 10.9 | 11.2 | 10.3 | met |
-| dac_margin, worst of 30 samples (LSB) | >= 2 | | 10.83 | 11.68 | 11.58 | met |
-| turnoff_delay, worse side (ns) | <= 50 | | 9.87 | 13.84 | | met on the schematic |
-| quiescent (uA) | <= 600 | 458.2 | | | | met |
+| dc_output, load current (mA) | >= 20 | 20.43 | | | | met |
+| switching, gate pulses in every cycle from power-good on, each side | 1 | 1 | 1 | 1 | 1 | met |
+| startup, cycles from coil on to power-good | <= 50 | 1.81 | 2.78 | 2.43 | 1.34 | met |
+| pce (%) | >= 80 | 95.40 | 95.54 | 94.45 | 96.00 | met |
+| vce (%) | >= 85 | 91.95 | 92.14 | 91.21 | 92.39 | met |
+| reverse_charge at turn-off, worst cycle, worse side (%) | <= 2 | 0.0055 | 0.016 | 0 | 0.077 | met |
+| cal_freeze, cycles from power-good to frozen | <= 64 | 10.9 | 10.9 | 12.3 | 10.3 | met |
+| dac_margin, worst of 30 samples (LSB) | >= 2 | | 9.08 | 10.21 | 9.87 | met |
+| turnoff_delay on the coil, worse side (ns) | <= 50 | | 20.20 | 27.17 | | met |
+| comparator turnoff_delay, comparator configuration (ns) | <= 50 | | 22.35 | 30.45 | | met |
+| quiescent (uA) | <= 600 | 460.7 | | | | met |
 | logic_bench, failures | 0 | 0 | | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
 | cal_code, model_agreement | | | | | | not built |
 | flow_route, flow_slack, flow_derate | | | | | | not built |
-| pce_500k, stretch (%) | >= 85 | 94.62 | | | | met |
-| reverse_stretch, stretch (%) | <= 0.5 | 0.011 | 0.012 | 0.008 | 0.018 | met |
+| pce_500k, stretch (%) | >= 85 | 91.93 | | | | met |
+| reverse_stretch, stretch (%) | <= 0.5 | 0.0055 | 0.016 | 0 | 0.077 | met |
 
-The same run printed these figures, which have no row of their own:
+The switching row judges two counts for each side: the lowest number of pulses of at least 100 ns in any cycle and the highest number of pulses of any width in any cycle. Every cycle of every corner gave exactly one pulse, the shortest 586 ns long (ff_cold). The same runs printed these figures, which have no row of their own:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| final codes, side 1 and side 2 | 1, 1 | 1, 1 | 1, 1 | 0, 0 |
-| VOUT at which power-good rose from the body-diode start-up (V) | 2.78 | 2.76 | 2.70 | 2.76 |
-| switch-node slope just before turn-off (V/us) | 0.36 | 0.29 | 0.42 | 0.34 |
-| load current (mA) | 20.44 | 18.43 | 18.25 | 22.59 |
+| final codes, side 1 and side 2 | 1, 1 | 1, 1 | 2, 2 | 0, 0 |
+| VOUT at which power-good rose from the body-diode start-up (V) | 2.78 | 2.76 | 2.71 | 2.77 |
+| switch-node slope just before turn-off (V/us) | 0.37 | 0.30 | 0.41 | 0.35 |
+| load current (mA) | 20.43 | 18.43 | 18.24 | 22.59 |
+| DAC LSB over the 30 samples (mV) | | 4.37 to 4.75 | 6.82 to 7.22 | 4.13 to 4.50 |
 
-The control draws the same current at code 0 as at code 15 (458.2 uA in both, quiescent bench at tt), and 330.2 uA with the switch nodes held high. The turn-off delay is measured on the schematic comparator, because the comparator is not drawn yet.
+The control draws the same current at code 0 as at code 15 (460.7 uA in both, quiescent bench at tt) and 331.9 uA with the switch nodes held high. The comparator configuration's bench drives the extracted comparator with a 0.3 V/us ramp into its real loads: the schematic driver and switch, the detector's clock input and a level shifter into a kit buffer.
 
-The bridge bench shows the body path divided over the 30 instances: 100 mA through the array drops what one instance drops at a thirtieth of the current, plus the 5 mV of the routing estimate. Figures from `make bridge` (`signoff sim signoff/rectifier.toml bridge` at each corner, VOUT at 0.85 of the peak):
+| comparator_delay figure, extracted | ss_cold | ss_hot |
+|---|---|---|
+| zero crossing to gate, code 0 (ns) | 22.35 | 30.45 |
+| of which the driver (ns) | 0.89 | 1.19 |
+| turn-on, zero crossing to gate (ns) | 35.1 | 47.4 |
+| blanking after set (ns) | 123.9 | 137.1 |
+| comparator supply current (uA) | 211.3 | 212.9 |
+
+The bridge bench shows the body path divided over the 30 instances: 100 mA through the array drops what one instance drops at a thirtieth of the current, plus the 5 mV of the routing estimate. Figures from `make bridge` (`signoff sim signoff/rectifier.toml bridge` at each corner, VOUT at 0.85 of the peak), unchanged since the first cut:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -82,49 +94,70 @@ The bridge bench shows the body path divided over the 30 instances: 100 mA throu
 | NMOS on-resistance, 4.5 V gate, with routing (mohm) | 569 | 486 | 758 | 464 |
 | PMOS on-resistance, gate at 0 V, with routing (mohm) | 777 | 715 | 1069 | 592 |
 
+## Comparator layout
+
+![comparator layout](doc/comparator_layout.png)
+
+The comparator is drawn by layout/comparator.py, a klayout.db script, in 193.5 um by 44.7 um (8644 um2, signoff's area figure). It has zero errors in the kit's KLayout deck and in Magic's full rules, and its netlist matches the schematic in netgen, all from `signoff run signoff/comparator.toml`.
+
+The devices sit in rows inside their guard rings: NMOS rows in p-tap rings, PMOS rows in n-wells with n-tap rings, and one thick-oxide marker covers the cell. Every terminal rises on met1 to a met2 track above its band of rows, and nets that leave a band rise on met3 at places that the script's tables give. The ports are labelled on met3 at the top edge.
+
+| Group | Arrangement |
+|---|---|
+| input pair XMINP, XMINN with XMGATE | six fingers each, interdigitated about the gate-bias device, one centroid, dummies at both ends |
+| input load diodes | the two sides' units share sources in P N, N P, P N order |
+| stage-two and stage-three pairs | one diffusion each on the shared tail, ABBA order, dummies at both ends |
+| PMOS current units | every IB unit on one gate line, the 15 DAC units in common-centroid order, dummies at both ends |
+| logic | each gate's NMOS directly below its PMOS |
+
+`make layout` draws the cell, runs its configuration and redraws the picture. In CI the checks took 15 s for both DRC decks, 3 s for LVS and 3 s for the extraction, and the script itself under a second.
+
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, the sky130A PDK under $PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that all that failed stands in signoff/pending.
+You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, KLayout with its Python module, Magic, netgen, the sky130A PDK under $PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that all that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typ` | compiles the logic for d_cosim and simulates the whole rectifier at tt, printing PCE, VCE, reverse charge and the final codes |
-| `make test` | installs scipy, matplotlib and pytest from PyPI if they are missing, runs the own tests and the logic benches, then `signoff run` on each configuration in signoff/ |
+| `make typ` | compiles the logic for d_cosim, draws the comparator and simulates the whole rectifier at tt, printing PCE, VCE, reverse charge and the final codes |
+| `make test` | installs scipy, matplotlib and pytest from PyPI if they are missing, runs the own tests and the logic benches, draws the comparator, then runs `signoff run` on each configuration in signoff/ side by side |
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make corners` | the whole rectifier at every corner, then the offset mismatch set (30 samples at ss_cold, ss_hot and ff_cold) |
+| `make layout` | draws the comparator, runs `signoff run signoff/comparator.toml` and writes doc/comparator_layout.png |
+| `make gds` | draws the comparator into build/gds/comparator.gds |
 | `make bridge` | the bridge's body-diode drop at 100 mA and its on-resistance at every corner |
 | `make logic` | the self-checking Icarus bench and the reset test of cal_ctrl |
 
-CI runs `.ci/run`, which installs the Python packages, builds the logic, calls `make test`, prints signoff/pending and the time of each step.
+CI runs `.ci/run`, which installs the Python packages, builds the logic and the layout, calls `make test`, prints signoff/pending, the time of each step and the CPU time of the whole run.
 
 ## Run time
 
-Each bench runs one ngspice thread. The CPU times were taken with `/usr/bin/time signoff sim signoff/rectifier.toml BENCH --corner tt -j 1` on this machine.
+Each bench runs one ngspice thread. Each figure was taken with `/usr/bin/time signoff sim signoff/rectifier.toml BENCH --corner tt -j 1`, the rectifier's on an otherwise idle machine and the others beside a CI run that kept two cores busy.
 
 | Bench | CPU at tt |
 |---|---|
-| rectifier, 50 cycles at 200 kHz | 856 s |
-| turnoff, 14 cycles | 224 s |
-| offset, 30 samples | 310 s (10.3 s a sample) |
-| quiescent | 61 s |
+| rectifier, 40 cycles at 200 kHz | 1660 s |
+| turnoff, 14 cycles | 444 s |
+| offset, one sample | 21 s (two samples, 42.7 s) |
+| quiescent | 120 s |
 | logic (Icarus bench and reset test) | under 1 s |
 
-The whole of .ci/run took 27 minutes of wall time and 122 CPU-minutes on 8 cores, faults included.
+Against the first cut, gear integration costs 25% more time points in the whole-circuit run and the extracted comparator about 25% more CPU a point, both measured on the first ten cycles at tt. The whole of .ci/run took 54 minutes of wall time and 228 CPU-minutes on 8 cores, faults included (the run of 19 December 2026 above). That is over the 30 minutes that CI aims at, and over the 180 CPU-minutes that would keep a 2-core machine inside the 120-minute limit. The spec rows took 32 minutes, because signoff starts the 500 kHz whole-circuit run after the offset mismatch set, and the faults 21 minutes, most of it the 90 offset samples of dac_msb_gate, which signoff runs two at a time.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file, and the hierarchy files |
+| layout/ | comparator.py, the comparator's klayout.db script, and comparator_png.py, which draws doc/comparator_layout.png from its GDS |
 | rtl/, tb/ | cal_ctrl.sv with its d_cosim wrapper, the Icarus benches and their runner |
 | benches/ | ngspice decks |
 | model/ | measurement code for the whole-circuit and turn-off benches |
-| signoff/ | rectifier.toml, the locked rectifier.limits.toml, and pending |
+| signoff/ | rectifier.toml and comparator.toml, the locked limits they include, and pending |
 | tests/ | own tests, and tests/faults/ with the planted faults |
-| doc/ | design_review.rst and design_notes.rst |
+| doc/ | design_review.rst, design_notes.rst and the layout picture |
