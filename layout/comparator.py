@@ -70,8 +70,6 @@ class Row:
         self.kind = kind
         self.islands = islands
         self.stubs = []
-        self.bars = []
-        self.placed = []
 
     def width(self):
         return sum(island.width() for island in self.islands) + ISLAND_GAP * (len(self.islands) - 1)
@@ -135,12 +133,6 @@ def draw_island(row, island, x, top_y):
         box("li", centre - CONTACT / 2, contact_y - CONTACT / 2 - 0.08, centre + CONTACT / 2, contact_y + CONTACT / 2 + 0.08)
         square("mcon", centre, contact_y, CONTACT)
         row.stubs.append((net, centre, contact_y - CONTACT / 2 - 0.06))
-    if island.bar:
-        if row.bars and row.bars[-1][2] == len(row.placed) - 1:
-            row.bars[-1] = (row.bars[-1][0], x + island.width() - SD, len(row.placed))
-        else:
-            row.bars.append((x + SD, x + island.width() - SD, len(row.placed)))
-    row.placed.append(island)
 
 
 def draw_row(row, x0, y0):
@@ -152,16 +144,23 @@ def draw_row(row, x0, y0):
     inner_left = x0 + RING
     x = inner_left + RING_CLEAR
     print(f"placing row {row.name}: {len(row.islands)} islands, {row.width():.2f} um", flush=True)
+    bars = []
+    joined = False
     for island in row.islands:
         if isinstance(island, Island):
             draw_island(row, island, x, top_y)
+            if island.bar and joined:
+                bars[-1][1] = x + island.width() - SD
+            elif island.bar:
+                bars.append([x + SD, x + island.width() - SD])
+        joined = getattr(island, "bar", False)
         x += island.width() + ISLAND_GAP
     inner_right = x - ISLAND_GAP + RING_CLEAR
     lowest = top_y - depth
 
     # shared gate line
-    # A bar joins the fingers of each group at their contact height, above the diffusion.
-    for left, right, _ in row.bars:
+    # A bar joins the fingers of each run of islands at their contact height, above the diffusion.
+    for left, right in bars:
         box("poly", left, top_y + 0.11, right, top_y + GATE_TOP)
 
     # implants and well
@@ -529,7 +528,7 @@ def build():
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     size = top.bbox()
-    islands = sum(len(row.placed) for _, rows in BANDS for row in rows)
+    islands = sum(isinstance(island, Island) for _, rows in BANDS for row in rows for island in row.islands)
     print(f"wrote {OUTPUT}: {size.width() / 1000:.1f} um x {size.height() / 1000:.1f} um, {islands} islands", flush=True)
 
 
