@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from model.bench import run
-from model.waveform import MeasureError, first_rise, gate_edges, mean, rising_edges, slope_at
+from model.waveform import MeasureError, first_rise, gate_edges, integral, mean, rising_edges, slope_at, window
 
 LOAD_OHM = 225.0
 CYCLES_MEASURED = 10
@@ -35,25 +35,21 @@ def pulses(time, gate):
     return found
 
 
-def pulse_counts(starts, found):
-    """Per whole cycle: (all pulses, pulses of at least PULSE_MIN_S) rising inside it."""
-    counts = []
-    for begin, end in zip(starts[:-1], starts[1:]):
-        inside = [fall - rise for rise, fall in found if begin <= rise < end]
-        counts.append((len(inside), sum(width >= PULSE_MIN_S for width in inside)))
-    return counts
+def cycle_widths(starts, found):
+    """Per whole cycle, the widths of the pulses that rise inside it."""
+    return [[fall - rise for rise, fall in found if begin <= rise < end] for begin, end in zip(starts[:-1], starts[1:])]
 
 
 def reverse_share(time, current, gate, begin, end):
     """Reverse charge after the forward peak of one cycle, as a share of its forward charge, or None."""
-    inside = (time >= begin) & (time <= end)
-    forward_current = np.maximum(-current[inside], 0.0)
-    forward = float(np.trapezoid(forward_current, time[inside]))
+    forward_current = np.maximum(-current, 0.0)
+    forward = integral(time, forward_current, begin, end)
     if forward <= 0:
         return None
-    late = time[inside] >= time[inside][np.argmax(forward_current)]
-    reverse_current = np.where(late & (gate[inside] > GATE_ON_V), np.maximum(current[inside], 0.0), 0.0)
-    return float(np.trapezoid(reverse_current, time[inside])) / forward
+    inside = window(time, begin, end)
+    peak = time[inside][np.argmax(forward_current[inside])]
+    reverse_current = np.where((time >= peak) & (gate > GATE_ON_V), np.maximum(current, 0.0), 0.0)
+    return integral(time, reverse_current, begin, end) / forward
 
 
 def figures(vectors, vpeak, fin):
@@ -97,25 +93,25 @@ def figures(vectors, vpeak, fin):
         if len(starts) < CYCLES_MEASURED + 1:
             raise MeasureError(f"side {side} has {max(len(starts) - 1, 0)} whole cycles after power-good")
         found = pulses(time, gate)
-        counts = pulse_counts(starts, found)
+        widths_of = cycle_widths(starts, found)
         # A cycle with no channel current has no share, and the switching row reports it.
         shares = []
-        last = len(counts) - CYCLES_MEASURED
+        last = len(widths_of) - CYCLES_MEASURED
         for index, (begin, end) in enumerate(zip(starts[:-1], starts[1:])):
             share = reverse_share(time, current, gate, begin, end) if index >= last else None
-            widths = ", ".join(f"{(fall - rise) * 1e9:.1f}" for rise, fall in found if begin <= rise < end)
+            listed = ", ".join(f"{width * 1e9:.1f}" for width in widths_of[index])
             reverse = "" if share is None else f", reverse {100 * share:.4f}%"
-            log.append(f"side {side} cycle at {begin * 1e6:.3f} us: {counts[index][0]} pulses ({widths} ns){reverse}")
+            log.append(f"side {side} cycle at {begin * 1e6:.3f} us: {len(widths_of[index])} pulses ({listed} ns){reverse}")
             if share is not None:
                 shares.append(share)
         if not shares:
             raise MeasureError(f"side {side} carried no forward charge in the last {CYCLES_MEASURED} cycles")
         result.append(("reverse_pct", 100 * max(shares)))
-        result.append(("pulses_per_cycle", min(full for _, full in counts)))
-        result.append(("pulses_per_cycle", max(every for every, _ in counts)))
-        widths = [fall - rise for rise, fall in found if rise >= starts[0]]
-        if widths:
-            result.append(("pulse_min_ns", min(widths) * 1e9))
+        result.append(("pulses_per_cycle", min(sum(width >= PULSE_MIN_S for width in widths) for widths in widths_of)))
+        result.append(("pulses_per_cycle", max(len(widths) for widths in widths_of)))
+        every = [width for widths in widths_of for width in widths]
+        if every:
+            result.append(("pulse_min_ns", min(every) * 1e9))
 
     # start-up and calibration
     result.append(("startup_cycles", powergood * fin))
