@@ -57,7 +57,7 @@ XMARMP had its n-well on INP, which falls to -1.5 V during the body-diode start-
 
 Weak nodes slowed by their wires
 --------------------------------
-The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at ss_cold against 10.8 ns for the schematic, and a blanking time of 202 ns, above its 200 ns bound. The decision node is charged by 6 uA and the blanking ramp by 1 uA, and that placement gave them 37 fF and 20 fF of wire. The decision sink, its load and the on inverter now sit together, and each logic gate's nmos lies under its pmos, so that decide carries 14 fF and the logic nets 10 to 25 fF. The comparator_delay bench on the extracted comparator then gives 22.4 ns at ss_cold and 30.4 ns at ss_hot, with a blanking time of 124 to 137 ns (`signoff run signoff/comparator.toml` in CI).
+The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at ss_cold against 10.8 ns for the schematic, and a blanking time of 202 ns, above its 200 ns bound (`signoff sim signoff/comparator.toml comparator_delay --corner ss_cold` on that placement, and on the schematic). The decision node is charged by 6 uA and the blanking ramp by 1 uA, and that placement gave them 37 fF and 20 fF of wire. The decision sink, its load and the on inverter now sit together, and each logic gate's nmos lies under its pmos, so that decide carries 14 fF and the logic nets 10 to 25 fF. The comparator_delay bench on the extracted comparator then gives 22.4 ns at ss_cold and 30.4 ns at ss_hot, with a blanking time of 124 to 137 ns (`signoff run signoff/comparator.toml` in CI).
 
 Budgets against the first cut
 -----------------------------
