@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from model import bench, raw, rectifier_figures, turnoff_figures
-from model.waveform import MeasureError, first_rise, integral, mean, rising_edges, slope_at
+from measure import bench, raw, rectifier_figures, turnoff_figures
+from measure.waveform import MeasureError, first_rise, integral, mean, rising_edges, slope_at
 
 FIN = 200e3
 PERIOD = 1 / FIN

@@ -3,8 +3,8 @@
 import os
 import sys
 
-from model import raw
-from model.waveform import MeasureError
+from measure import raw
+from measure.waveform import MeasureError
 
 
 def parameter(name):

@@ -2,8 +2,8 @@
 
 import sys
 
-from model.bench import run
-from model.waveform import MeasureError, gate_edges, rising_edges
+from measure.bench import run
+from measure.waveform import MeasureError, gate_edges, rising_edges
 
 TURNOFFS_MEASURED = 4
 

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from model.bench import run
-from model.waveform import MeasureError, first_rise, gate_edges, integral, mean, rising_edges, slope_at, window
+from measure.bench import run
+from measure.waveform import MeasureError, first_rise, gate_edges, integral, mean, rising_edges, slope_at, window
 
 LOAD_OHM = 225.0
 CYCLES_MEASURED = 10

@@ -157,7 +157,7 @@ Against the first cut, gear integration costs 25% more time points in the whole-
 | layout/ | comparator.py, the comparator's klayout.db script, and comparator_png.py, which draws doc/comparator_layout.png from its GDS |
 | rtl/, tb/ | cal_ctrl.sv with its d_cosim wrapper, the Icarus benches and their runner |
 | benches/ | ngspice decks |
-| model/ | measurement code for the whole-circuit and turn-off benches |
+| measure/ | measurement code for the whole-circuit and turn-off benches |
 | signoff/ | rectifier.toml and comparator.toml, the locked limits they include, and pending |
 | tests/ | own tests, and tests/faults/ with the planted faults |
 | doc/ | design_review.rst, design_notes.rst and the layout picture |
