@@ -6,6 +6,8 @@ CONFIG := signoff/rectifier.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 OFFSET_CORNERS := ss_cold ss_hot ff_cold
 COSIM := build/rtl/cal_ctrl_cosim.vvp
+comma := ,
+space := $(subst ,, )
 
 .PHONY: all rtl gds layout typ corners bridge logic pytest deps test clean
 
@@ -50,6 +52,17 @@ bridge: gds
 logic:
 	bash tb/run_logic.sh
 
+# Take the logic through the OpenROAD flow and its benches on the netlist
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
+# Fit the model at every corner against its own transistor run, then tabulate
+.PHONY: model
+model: rtl gds
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/model
+	$(PYTHON) -m model.table build/model/spec/model doc/model.csv
+
 # Install the Python packages that the tests use
 deps:
 	$(PYTHON) -c "import scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -77,3 +90,37 @@ test: deps rtl gds pytest logic
 
 clean:
 	rm -rf build
+
+# Records: code sweep, passive bridge, trim search and datasheet
+RECORDS := build/records
+SWEEP_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+RECORD_JOBS ?= 3
+
+.PHONY: cal-sweep
+cal-sweep:
+	@test -f build/gds/comparator.gds || $(MAKE) gds
+	@mkdir -p $(RECORDS)
+	@status=0; \
+	/usr/bin/time -f "%e %U %S" -o $(RECORDS)/cal_sweep.time \
+	    signoff sim $(CONFIG) cal_sweep --corner tt --at code=$(SWEEP_CODES) -j $(RECORD_JOBS) || status=$$?; \
+	$(PYTHON) -m measure.records cal_sweep --runs build/signoff/rectifier.sim.cal_sweep/spec/cal_sweep \
+	    --out doc/cal_sweep.csv --time $(RECORDS)/cal_sweep.time || exit 1; \
+	exit $$status
+
+.PHONY: passive
+passive:
+	@status=0; signoff sim $(CONFIG) passive --corner tt || status=$$?; \
+	$(PYTHON) -m measure.records passive --runs build/signoff/rectifier.sim.passive/spec/passive --out doc/passive.csv || exit 1; \
+	exit $$status
+
+.PHONY: trim
+trim:
+	@test -f build/gds/comparator.gds || $(MAKE) gds
+	@status=0; \
+	signoff sim $(CONFIG) trim --corner ss_cold,ss_hot,ff_cold --samples 30 -j $(RECORD_JOBS) || status=$$?; \
+	$(PYTHON) -m measure.records trim --runs build/signoff/rectifier.sim.trim/spec/trim --out doc/trim.csv || exit 1; \
+	exit $$status
+
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) doc/datasheet.py

@@ -7,7 +7,8 @@ rectifier whole circuit from coil on
 * run length
 * A side that steps all the way to code 15 freezes by about cycle 28, which
 * leaves the last ten of the 40 cycles for the figures.
-.csparam tstop = {40 / fin}
+.param cycles = 40
+.csparam tstop = {cycles / fin}
 
 * coil, parallel tank with wL = 40 ohm and Q = 20
 .param twopi = 6.283185307179586

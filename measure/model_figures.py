@@ -1,0 +1,76 @@
+"""Figures of the model bench's transistor run"""
+
+import numpy as np
+
+from measure.rectifier_figures import LOAD_OHM, PG_LOW_MARGIN_V, cycle_starts
+from measure.waveform import MeasureError, first_rise, mean, rising_edges
+
+LOAD_FARAD = 1e-6
+CYCLES_MIN = 3
+
+
+def frozen_codes(vectors):
+    """Per side, the code that the logic froze and the freeze time, or (final code, None) if it never froze."""
+    time = vectors["time"]
+    rail = float(np.max(vectors["v(vdds)"]))
+    rises = rising_edges(time, vectors["v(xdut.xcontrol.pg)"] - 0.5 * vectors["v(vout)"], 0.0, -PG_LOW_MARGIN_V)
+    if len(rises) == 0:
+        raise MeasureError("power-good never rises from low")
+    result = []
+    for side in (1, 2):
+        bits = [vectors[f"v(c{side}b{bit})"][-1] > 0.5 * rail for bit in range(4)]
+        code = sum(1 << bit for bit, high in enumerate(bits) if high)
+        try:
+            frozen = first_rise(time, vectors[f"v(f{side})"], 0.5 * rail, after=float(rises[0]))
+        except MeasureError:
+            frozen = None
+        result.append((code, frozen))
+    return result
+
+
+def efficiency(vectors, fin, start):
+    """PCE and VCE over the whole cycles from start, counting the energy stored in the load capacitor."""
+    time = vectors["time"]
+    vout = vectors["v(vout)"]
+    starts = cycle_starts(time, vectors["v(ac1)"], vout)
+    starts = starts[starts >= start]
+    if len(starts) < CYCLES_MIN + 1:
+        raise MeasureError(f"{max(len(starts) - 1, 0)} whole cycles after {start * 1e6:.2f} us, {CYCLES_MIN} needed")
+    begin, end = float(starts[0]), float(starts[-1])
+    stored = 0.5 * LOAD_FARAD * (np.interp(end, time, vout) ** 2 - np.interp(begin, time, vout) ** 2) / (end - begin)
+    power_out = mean(time, vout ** 2 / LOAD_OHM, begin, end) + stored
+    power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], begin, end)
+    power_rails = mean(time, -vectors["v(vdds)"] * vectors["i(vdds)"] - vectors["v(refs)"] * vectors["i(vrefs)"], begin, end)
+    power_in = power_coil + power_rails
+    if power_in <= 0:
+        raise MeasureError(f"input power {power_in:.4g} W is not positive")
+    return {
+        "pce_pct": 100 * power_out / power_in,
+        "vout_v": mean(time, vout, begin, end),
+        "stored_share_pct": 100 * stored / power_in,
+        "cycles": len(starts) - 1,
+        "begin_us": begin * 1e6,
+        "end_us": end * 1e6,
+    }
+
+
+NOT_FROZEN = 16
+
+
+def code_error(frozen, best):
+    """Largest distance over the sides from the frozen code to the nearest highest-PCE code, and a log line a side.
+
+    A side that never froze scores NOT_FROZEN, which no tolerance of one code accepts."""
+    if not best:
+        raise MeasureError("the model gave no highest-PCE code")
+    worst = 0
+    log = []
+    for side, (code, when) in enumerate(frozen, start=1):
+        if when is None:
+            log.append(f"side {side} did not freeze by the end of the run (code {code} at the end)")
+            worst = max(worst, NOT_FROZEN)
+            continue
+        distance = min(abs(code - other) for other in best)
+        log.append(f"side {side} froze at code {code} at {when * 1e6:.2f} us, {distance} from the nearest highest-PCE code")
+        worst = max(worst, distance)
+    return worst, log
