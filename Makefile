@@ -116,9 +116,12 @@ passive:
 .PHONY: trim
 trim:
 	@test -f build/gds/comparator.gds || $(MAKE) gds
+	@mkdir -p $(RECORDS)
 	@status=0; \
-	signoff sim $(CONFIG) trim --corner ss_cold,ss_hot,ff_cold --samples 30 -j $(RECORD_JOBS) || status=$$?; \
-	$(PYTHON) -m measure.records trim --runs build/signoff/rectifier.sim.trim/spec/trim --out doc/trim.csv || exit 1; \
+	/usr/bin/time -f "%e %U %S" -o $(RECORDS)/trim.time \
+	    signoff sim $(CONFIG) trim --corner ss_cold,ss_hot,ff_cold --samples 30 -j $(RECORD_JOBS) || status=$$?; \
+	$(PYTHON) -m measure.records trim --runs build/signoff/rectifier.sim.trim/spec/trim \
+	    --out doc/trim.csv --time $(RECORDS)/trim.time || exit 1; \
 	exit $$status
 
 .PHONY: datasheet

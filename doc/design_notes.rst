@@ -59,6 +59,38 @@ Weak nodes slowed by their wires
 --------------------------------
 The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at ss_cold against 10.8 ns for the schematic, and a blanking time of 202 ns, above its 200 ns bound (`signoff sim signoff/comparator.toml comparator_delay --corner ss_cold` on that placement, and on the schematic). The decision node is charged by 6 uA and the blanking ramp by 1 uA, and that placement gave them 37 fF and 20 fF of wire. The decision sink, its load and the on inverter now sit together, and each logic gate's nmos lies under its pmos, so that decide carries 14 fF and the logic nets 10 to 25 fF. The comparator_delay bench on the extracted comparator then gives 22.4 ns at ss_cold and 30.4 ns at ss_hot, with a blanking time of 124 to 137 ns (`signoff run signoff/comparator.toml` in CI).
 
+Switch fit with a negative threshold
+------------------------------------
+The model first fitted each switch's conductance as k (vg - vt) through its resistance at full and at 0.6 of the drive. On the bridge bench at ss_cold that gave a threshold of -1.08 V, because the routing estimate and the channel's mobility loss add a resistance that does not scale with overdrive. The bridge deck now gives each switch at 1, 0.8 and 0.6 of the drive, and the model fits R = rs + 1/(k (vg - vt)) through the three points: at tt vt = 1.13 V and rs = 0.39 ohm for the NMOS, 0.89 V and 0.41 ohm for the PMOS.
+
+Diode fit off at the hot corner
+-------------------------------
+The body-diode fit solved V = n Vt ln(I) + b + Rs I through the drops at 1, 10 and 100 mA, which holds only while the saturation current lies far below 1 mA. At ss_hot the NMOS diode's saturation current is 43 nA and the fit missed its own 1 mA point by 1.6 uV, which its self-check rejects. The linear solution now only starts a Newton solve on the exact form.
+
+Model events placed on the interpolant
+--------------------------------------
+The model first located each latch crossing on the integrator's interpolated curve over a 20 to 80 ns step, which placed it up to 25 ps off. That left an energy error of 1e-5 of the input that did not shrink with the tolerance, and PCE must be resolved to 0.001 points. Crossings are now refined on real integration steps, and the error scales with the tolerance (1.1e-4 points against a 1e-9 reference at the default).
+
+Latch left on under ideal control
+---------------------------------
+With ideal control every turn-off trip is 0 mV, so the channel current reverses at the very instant of the reset crossing. Handling the reversal first left the latch on, and the model reported 4978% reverse charge at 500 kHz. Latch actions now go first, and every latch condition is checked again after each event.
+
+Period map that jumps at high codes
+-----------------------------------
+At codes 11 to 15 the turn-off trip lies close to the switch node's voltage at the end of the blanking, so whether the latch resets at once depends on the state at the start of the period, and Newton's method on one period does not converge. The model then runs plain periods until an orbit of up to 6 periods closes and takes its figures over the orbit. Where none closes within 40 periods it averages 24 periods and says so. Those codes lie far from every corner's best code.
+
+Turn-on trip outside its ramp under the DAC slip
+------------------------------------------------
+With the planted MSB slip the model bench's comparator deck stopped before the fit, because the turn-on trip moved to -51.7 mV, past the end of its ramp at -50 mV, so the fit never saw the trip table. A unit group stuck in the input branch moves the turn-on trip as well, so the turn-on ramp now reaches -150 mV, and the fit rejects the table as not monotonic (code 7 at -81.1 mV, code 8 at -45.1 mV at tt).
+
+Routed netlist failing the logic bench under unit delays
+--------------------------------------------------------
+The self-checking bench run on the flow's netlist with the kit's cell models and UNIT_DELAY=#1 reported 540 failures. The kit's models delay only the flip-flops, and the bench checks outputs 0.1 ns after reset and 1 ns after a clock edge. The netlist bench uses UNIT_DELAY=#0.01.
+
+PCE at 500 kHz read three points low
+------------------------------------
+The rectifier bench gave 91.93% at 500 kHz, where the model gave 94.87%. Forty cycles at 500 kHz last 80 us, a third of the load's 225 us time constant, so VOUT was still rising over the window and the energy going into the load capacitor was left out of the output. The model bench's own 500 kHz run at tt, whose PCE counts that energy, gave 94.69% over its last 4 cycles, where the stored energy was 35% of the input. The rectifier bench now counts the capacitor's energy change over its window as output too, and prints its share of the input as stored_share_pct.
+
 Budgets against the first cut
 -----------------------------
 Some of the plan's first-cut budgets proved wrong once the blocks were simulated. The first-cut figures come from the schematic comparator, the drawn ones from its extracted netlist, both from the block benches named in the last column at the corners given.

@@ -2,10 +2,9 @@
 
 import numpy as np
 
-from measure.rectifier_figures import LOAD_OHM, PG_LOW_MARGIN_V, cycle_starts
+from measure.rectifier_figures import LOAD_FARAD, LOAD_OHM, PG_LOW_MARGIN_V, cycle_starts
 from measure.waveform import MeasureError, first_rise, mean, rising_edges
 
-LOAD_FARAD = 1e-6
 CYCLES_MIN = 3
 
 

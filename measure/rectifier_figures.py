@@ -8,6 +8,7 @@ from measure.bench import run
 from measure.waveform import MeasureError, first_rise, gate_edges, integral, mean, rising_edges, slope_at, window
 
 LOAD_OHM = 225.0
+LOAD_FARAD = 1e-6
 CYCLES_MEASURED = 10
 GATE_ON_V = 0.5
 PULSE_HIGH_V = 1.0
@@ -65,7 +66,9 @@ def figures(vectors, vpeak, fin):
 
     # output and efficiency
     vout_mean = mean(time, vout, start, stop)
-    power_out = mean(time, vout ** 2 / LOAD_OHM, start, stop)
+    # A run that has not settled still charges the load capacitor, which is output too.
+    stored = 0.5 * LOAD_FARAD * (np.interp(stop, time, vout) ** 2 - np.interp(start, time, vout) ** 2) / (stop - start)
+    power_out = mean(time, vout ** 2 / LOAD_OHM, start, stop) + stored
     power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], start, stop)
     power_rails = mean(time, -vectors["v(vdds)"] * vectors["i(vdds)"] - vectors["v(refs)"] * vectors["i(vrefs)"], start, stop)
     power_in = power_coil + power_rails
@@ -76,6 +79,7 @@ def figures(vectors, vpeak, fin):
     result.append(("vce_pct", 100 * vout_mean / vpeak))
     result.append(("pin_mw", power_in * 1e3))
     result.append(("prail_uw", power_rails * 1e6))
+    result.append(("stored_share_pct", 100 * stored / power_in))
 
     # power-good counts as risen once it crosses VOUT/2 after lying well below it
     rises = rising_edges(time, vectors["v(xdut.xcontrol.pg)"] - 0.5 * vout, 0.0, -PG_LOW_MARGIN_V)

@@ -10,7 +10,7 @@ from measure.waveform import MeasureError
 from model import table
 from model.fit import ModelError, fit
 from model.steady import solve
-from model.sweep import best_of, record
+from model.sweep import SWEEP_FIN_HZ, best_of, code_sweep, record
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["bridge", "comparator", "driver", "detector", "powergood", "bias", "level_up", "level_down"]
@@ -47,8 +47,11 @@ def block_figures(folder):
     return found
 
 
-def transistor_run(folder, cycles=CYCLES):
+def transistor_run(folder, cycles=None):
     """The whole circuit from coil on at VOUT = 0, logic co-simulated, for the given cycles."""
+    # A record run at another frequency may ask for more cycles through --at cycles=N.
+    if cycles is None:
+        cycles = int(float(os.environ.get("SIGNOFF_CYCLES", CYCLES)))
     text = deck("rectifier", replace=[(".param cycles = 40", f".param cycles = {cycles}")])
     ngspice.simulate("rectifier", text, os.path.join(folder, "rectifier"), [])
     return raw.read(os.path.join(folder, "rectifier", "rectifier.raw"))
@@ -103,7 +106,10 @@ def main(argv):
         print(f"model at {corner}", flush=True)
         rows = record(parameters, progress=lambda line: print(line, flush=True))
         sweep = {row["code1"]: row["pce_pct"] for row in rows if row["kind"] == "code"}
+        if fin != SWEEP_FIN_HZ:
+            sweep = {code: result.pce_pct for code, result in code_sweep(parameters, fin).items()}
         best = best_of(sweep)
+        print(f"best codes at {fin / 1e3:.0f} kHz: {sorted(best)}", flush=True)
         print(f"model took {cpu_seconds():.0f} s CPU so far", flush=True)
 
         # transistors from coil on

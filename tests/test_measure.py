@@ -94,7 +94,7 @@ def test_first_rise_missing_fails():
         first_rise(time, np.zeros(11), 0.5)
 
 
-def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), code=(5, 9), odd=None):
+def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), code=(5, 9), odd=None, charging=0.0):
     """A synthetic whole-circuit run with known figures.
 
     odd maps (side, cycle) to "double", "empty", "short" or a reverse share for that cycle alone.
@@ -102,7 +102,7 @@ def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), c
     points_per_cycle = 4000
     cycles = 50
     time = np.linspace(0, cycles * PERIOD, cycles * points_per_cycle + 1)
-    vout = np.full_like(time, 4.5)
+    vout = 4.5 + charging * (time - cycles * PERIOD)
     vectors = {"time": time, "v(vout)": vout}
     odd = odd or {}
 
@@ -181,6 +181,21 @@ def test_rectifier_figures_known_answers():
     assert values(rows, "final_code") == [5, 9]
     assert values(rows, "slope_v_per_us") == pytest.approx([2.0 * FIN * 1e-6] * 2, rel=1e-6)
     assert sum("side 1 cycle at" in line for line in log) >= 40
+
+
+def test_rectifier_pce_counts_charge_stored_in_the_load_capacitor():
+    print("rectifier figures: a VOUT still rising counts the capacitor's energy as output")
+    slope = 2e3
+    rows, _ = rectifier_figures.figures(rectifier_run(charging=slope), VPEAK, FIN)
+    stop = 50 * PERIOD
+    start = stop - 10 * PERIOD
+    window = np.linspace(start, stop, 200001)
+    vout = 4.5 + slope * (window - stop)
+    resistive = np.mean(vout ** 2) / 225
+    stored = 0.5 * 1e-6 * (vout[-1] ** 2 - vout[0] ** 2) / (stop - start)
+    assert stored > 0.05 * resistive
+    assert values(rows, "pce_pct")[0] == pytest.approx(100 * (resistive + stored) / 0.361, rel=1e-3)
+    assert values(rows, "stored_share_pct")[0] == pytest.approx(100 * stored / 0.361, rel=1e-3)
 
 
 def test_rectifier_figures_sides_in_both_orders():

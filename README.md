@@ -43,7 +43,7 @@ No block contains a feedback amplifier or a self-biased circuit: the bias curren
 
 ## Results
 
-The figures come from the CI run of 19 December 2026 on a clean clone: `signoff run signoff/rectifier.toml` (verdict SIGNOFF OPEN, every failing item in signoff/pending) and `signoff run signoff/comparator.toml` (verdict SIGNOFF PASS). Each whole-circuit figure is from 40 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparators extracted. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
+The figures come from the CI run of 19 December 2026 on a clean clone: `signoff run signoff/rectifier.toml` (verdict SIGNOFF OPEN, every failing item in signoff/pending) and `signoff run signoff/comparator.toml` (verdict SIGNOFF PASS). The cal_code and model_agreement figures come from `make model` and the flow figures from `signoff sim signoff/rectifier.toml flow`, both run on the same day on the sources that CI runs. Each whole-circuit figure is from 40 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparators extracted. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -60,8 +60,11 @@ The figures come from the CI run of 19 December 2026 on a clean clone: `signoff 
 | quiescent (uA) | <= 600 | 460.7 | | | | met |
 | logic_bench, failures | 0 | 0 | | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
-| cal_code, model_agreement | | | | | | not built |
-| flow_route, flow_slack, flow_derate | | | | | | not built |
+| cal_code, frozen code against the model's best, worse side (codes) | <= 1 | 0 | 0 | 0 | 1 | met |
+| model_agreement, model PCE against transistor PCE (points) | <= 2 | 0.30 | 0.41 | 0.38 | 0.29 | met |
+| flow_route, violations after detailed routing | 0 | 0 | | | | met |
+| flow_slack, worst setup and hold slack, slow and fast (ns) | >= 0 | 0.113 | | | | met |
+| flow_derate, derate in the slack figures (%) | >= 5 | 5.0 | | | | met |
 | pce_500k, stretch (%) | >= 85 | 91.93 | | | | met |
 | reverse_stretch, stretch (%) | <= 0.5 | 0.0055 | 0.016 | 0 | 0.077 | met |
 
@@ -112,6 +115,54 @@ The devices sit in rows inside their guard rings: NMOS rows in p-tap rings, PMOS
 
 `make layout` draws the cell, runs its configuration and redraws the picture. In CI the checks took 15 s for both DRC decks, 3 s for LVS and 3 s for the extraction, and the script itself under a second.
 
+## Model
+
+The time-domain model in model/ integrates the coil (EMF, 2 ohm, parallel tank), the bridge, the 1 uF and 225 ohm load and both active diodes over one input period, and finds the periodic steady state by Newton's method on the state at the start of the period. Each switch is a channel whose conductance follows its gate, in parallel with its body diode. Each comparator is its turn-on trip and delay, its turn-off trip at the given code and delay, its blanking time and its arm level, with the latch's rules: it sets once armed, cannot reset while blanked, and re-arms only when its switch node rises above the arm level. The driver's edges ramp the gate, each gate pulse draws its charge from VOUT, and the control draws its quiescent current from VOUT. PCE counts the load capacitor's energy change over the period, as the transistor figure does, and every code within 0.001 points of the highest PCE counts as the highest.
+
+The model takes every parameter from its own block benches at the same corner, which the model bench runs through signoff with the extracted comparator. Nothing is shared with the other benches and nothing is cached.
+
+| Parameter | Deck | tt |
+|---|---|---|
+| NMOS resistance at 1, 0.8 and 0.6 of VOUT on its gate, with routing (ohm) | benches/model_bridge.sp | 0.583, 0.655, 0.813 |
+| PMOS resistance at 1, 0.8 and 0.6 of VOUT across its gate (ohm) | benches/model_bridge.sp | 0.777, 0.902, 1.156 |
+| NMOS body diode at 1, 10 and 100 mA (V) | benches/model_bridge.sp | 0.552, 0.639, 0.783 |
+| PMOS body diode at 1, 10 and 100 mA (V) | benches/model_bridge.sp | 0.822, 0.913, 1.093 |
+| turn-off trip at codes 0 and 15 (mV), all 16 codes measured | benches/model_comparator.sp | 0.03, -81.11 |
+| turn-off delay from the trip, 0.3 V/us ramp (ns) | benches/model_comparator.sp | 19.9 |
+| turn-on trip (mV) and delay on a 9 V/us fall (ns) | benches/model_comparator.sp | -6.6, 22.3 |
+| blanking (ns), arm level (share of VOUT) | benches/model_comparator.sp | 142.6, 0.41 |
+| gate rise and fall, full swing (ns), gate charge a pulse (nC) | benches/model_comparator.sp | 0.70, 0.66, 0.030 |
+| control current from VOUT (uA), logic rail power (uW) | benches/model_control.sp | 460.7, 18.1 |
+
+The switch fit is R = rs + 1/(k (vg - vt)) through the three resistances, and the diode fit is I = Is (exp((V - I Rs)/(n Vt)) - 1) through the three drops. The fit rejects a turn-off trip table that does not fall with every code, because the calibration can only count up.
+
+The model bench then runs its own 20-cycle whole-circuit transistor run from coil on at VOUT = 0, with the logic co-simulated. code_error is the distance from each side's frozen code to the nearest of the model's highest-PCE codes, and pce_error_pts compares the model and the transistor run at the frozen codes, over the whole cycles after both sides froze. A side that has not frozen by the end of the run scores 16 codes, which fails the cal_code row. Figures from `make model` on 19 December 2026, at 200 kHz unless stated:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| model's highest-PCE codes | 1 | 1, 2 | 2 | 1 |
+| codes frozen in the transistor run, side 1 and side 2 | 1, 1 | 1, 1 | 2, 2 | 0, 0 |
+| model PCE at the frozen codes (%) | 95.06 | 95.10 | 94.03 | 95.69 |
+| transistor PCE at the frozen codes (%) | 95.36 | 95.52 | 94.40 | 95.97 |
+| model PCE with ideal control (%) | 97.34 | 97.56 | 96.52 | 97.84 |
+| model PCE at 100, 300, 400, 500 kHz, each at its own best code (%) | 95.10, 95.00, 94.94, 94.87 | 95.15, 95.06, 95.00, 94.94 | 94.08, 93.96, 93.90, 93.82 | 95.74, 95.64, 95.58, 95.52 |
+| model's best code at 100, 300, 400, 500 kHz | 1, 2, 3, 3 | 1, 2, 3, 3 | 1, 3, 3, 4 | 0, 2, 2, 3 |
+
+The model reads 0.29 to 0.41 points low at every corner. At ff_cold the logic froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.005 points. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
+
+## Calibration logic flow
+
+flow/run.sh takes rtl/cal_ctrl.sv through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/cal_ctrl.sdc) in a 70 um by 70 um die, and repairs and times it at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate. The clock runs at 500 kHz, the highest input frequency. The detector flags must settle 0.7 us before the next edge and change no sooner than 100 ns after one, the codes must leave within 50 ns so that they reach the DAC inside the blanking time, and the asynchronous reset from power-good clears only the release synchroniser.
+
+| Figure | Value | Read from |
+|---|---|---|
+| route_violations | 0 | the detailed router's last pass in 5_2_route.log |
+| slack_ns, worst of setup and hold at both corners | 0.113 (hold, fast corner, sync[0] to sync[1]) | 6_corner_checks.rpt, written in the flow's final report step by flow/corner_report.tcl |
+| derate_pct | 5.0 | the same report: the last cell arc of the worst path at each corner against its delay before the derate (1.0500 late, 0.9500 early) |
+| gate_failures, gate_unknown_outputs | 0, 0 | the self-checking bench and the reset test on 6_final.v with the kit's cell models |
+
+The worst setup slack is 9.77 ns at the slow corner, on the 10 ns bound of the reset release. The routed block has 19 flip-flops. The flow took 139 s of wall time and 182 s of CPU on 2 cores (`signoff sim signoff/rectifier.toml flow`, 19 December 2026).
+
 ## Getting started
 
 You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, KLayout with its Python module, Magic, netgen, the sky130A PDK under $PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that all that failed stands in signoff/pending.
@@ -132,6 +183,12 @@ Other targets:
 | `make gds` | draws the comparator into build/gds/comparator.gds |
 | `make bridge` | the bridge's body-diode drop at 100 mA and its on-resistance at every corner |
 | `make logic` | the self-checking Icarus bench and the reset test of cal_ctrl |
+| `make model` | the model bench at every corner, four at a time, then one table and doc/model.csv |
+| `make flow` | the OpenROAD flow of cal_ctrl into build/flow, its three figures and the logic benches on the routed netlist |
+| `make cal-sweep` | the whole rectifier at tt once for each of the 16 codes, held by bench sources, into doc/cal_sweep.csv |
+| `make passive` | the same coil and load with both active diodes held off, into doc/passive.csv |
+| `make trim` | the trim search over the 30 mismatch samples at ss_cold, ss_hot and ff_cold, into doc/trim.csv |
+| `make datasheet` | doc/datasheet.md and its plots, from the last signoff run and the records above |
 
 CI runs `.ci/run`, which installs the Python packages, builds the logic and the layout, calls `make test`, prints signoff/pending, the time of each step and the CPU time of the whole run.
 
@@ -157,7 +214,9 @@ Against the first cut, gear integration costs 25% more time points in the whole-
 | layout/ | comparator.py, the comparator's klayout.db script, and comparator_png.py, which draws doc/comparator_layout.png from its GDS |
 | rtl/, tb/ | cal_ctrl.sv with its d_cosim wrapper, the Icarus benches and their runner |
 | benches/ | ngspice decks |
-| measure/ | measurement code for the whole-circuit and turn-off benches |
+| measure/ | measurement code of the benches: raw reader, waveform measures, figures of the whole-circuit, turn-off, model, sweep and flow runs |
+| model/ | the time-domain model, its fit, its bench command and its table |
+| flow/ | the OpenROAD flow script, its configuration, SDC and report hook |
 | signoff/ | rectifier.toml and comparator.toml, the locked limits they include, and pending |
 | tests/ | own tests, and tests/faults/ with the planted faults |
 | doc/ | design_review.rst, design_notes.rst and the layout picture |
