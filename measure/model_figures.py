@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.rectifier_figures import LOAD_FARAD, LOAD_OHM, PG_LOW_MARGIN_V, cycle_starts
+from measure.rectifier_figures import PG_LOW_MARGIN_V, cycle_starts, powers
 from measure.waveform import MeasureError, first_rise, mean, rising_edges
 
 CYCLES_MIN = 3
@@ -36,13 +36,7 @@ def efficiency(vectors, fin, start):
     if len(starts) < CYCLES_MIN + 1:
         raise MeasureError(f"{max(len(starts) - 1, 0)} whole cycles after {start * 1e6:.2f} us, {CYCLES_MIN} needed")
     begin, end = float(starts[0]), float(starts[-1])
-    stored = 0.5 * LOAD_FARAD * (np.interp(end, time, vout) ** 2 - np.interp(begin, time, vout) ** 2) / (end - begin)
-    power_out = mean(time, vout ** 2 / LOAD_OHM, begin, end) + stored
-    power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], begin, end)
-    power_rails = mean(time, -vectors["v(vdds)"] * vectors["i(vdds)"] - vectors["v(refs)"] * vectors["i(vrefs)"], begin, end)
-    power_in = power_coil + power_rails
-    if power_in <= 0:
-        raise MeasureError(f"input power {power_in:.4g} W is not positive")
+    power_out, stored, power_in, _ = powers(vectors, begin, end)
     return {
         "pce_pct": 100 * power_out / power_in,
         "vout_v": mean(time, vout, begin, end),

@@ -53,6 +53,22 @@ def reverse_share(time, current, gate, begin, end):
     return integral(time, reverse_current, begin, end) / forward
 
 
+def powers(vectors, start, stop):
+    """Output, stored, input and rail powers over [start, stop].
+
+    A run that has not settled still charges the load capacitor, which counts as output."""
+    time = vectors["time"]
+    vout = vectors["v(vout)"]
+    stored = 0.5 * LOAD_FARAD * (np.interp(stop, time, vout) ** 2 - np.interp(start, time, vout) ** 2) / (stop - start)
+    power_out = mean(time, vout ** 2 / LOAD_OHM, start, stop) + stored
+    power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], start, stop)
+    power_rails = mean(time, -vectors["v(vdds)"] * vectors["i(vdds)"] - vectors["v(refs)"] * vectors["i(vrefs)"], start, stop)
+    power_in = power_coil + power_rails
+    if power_in <= 0:
+        raise MeasureError(f"input power {power_in:.4g} W is not positive")
+    return power_out, stored, power_in, power_rails
+
+
 def figures(vectors, vpeak, fin):
     """Return the rectifier bench's figures [(name, value)] and a log line a cycle."""
     time = vectors["time"]
@@ -66,14 +82,7 @@ def figures(vectors, vpeak, fin):
 
     # output and efficiency
     vout_mean = mean(time, vout, start, stop)
-    # A run that has not settled still charges the load capacitor, which is output too.
-    stored = 0.5 * LOAD_FARAD * (np.interp(stop, time, vout) ** 2 - np.interp(start, time, vout) ** 2) / (stop - start)
-    power_out = mean(time, vout ** 2 / LOAD_OHM, start, stop) + stored
-    power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], start, stop)
-    power_rails = mean(time, -vectors["v(vdds)"] * vectors["i(vdds)"] - vectors["v(refs)"] * vectors["i(vrefs)"], start, stop)
-    power_in = power_coil + power_rails
-    if power_in <= 0:
-        raise MeasureError(f"input power {power_in:.4g} W is not positive")
+    power_out, stored, power_in, power_rails = powers(vectors, start, stop)
     result.append(("iout_ma", vout_mean / LOAD_OHM * 1e3))
     result.append(("pce_pct", 100 * power_out / power_in))
     result.append(("vce_pct", 100 * vout_mean / vpeak))

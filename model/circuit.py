@@ -101,6 +101,20 @@ class DiodeTable:
         return value, slope
 
 
+def channel_conductance(x, k, series):
+    """Conductance k ov in series with rs, and its slope against x, for an overdrive x above -KNEE_V.
+
+    The overdrive is max(x, 0) rounded by a parabola over +-KNEE_V."""
+    if x >= KNEE_V:
+        overdrive, rounding = x, 1.0
+    else:
+        q = x + KNEE_V
+        overdrive, rounding = q * q / (4 * KNEE_V), q / (2 * KNEE_V)
+    channel = k * overdrive
+    grow = 1 + series * channel
+    return channel / grow, rounding * k / (grow * grow)
+
+
 class Bridge:
     """Cross-coupled PMOS, NMOS active diodes and the four body diodes"""
 
@@ -127,10 +141,7 @@ class Bridge:
         Returns the total and its slopes against v and the other node, the NMOS channel current
         and its slope, and the current into VOUT and its slope when both nodes move together.
         """
-        knee = KNEE_V
-
         # PMOS channel, its gate on the other AC node
-        # Overdrives are max(x, 0) rounded by a parabola over +-KNEE_V.
         if v > vout:
             x = v - other - self.vtp
             moving = 1.0
@@ -138,21 +149,13 @@ class Bridge:
             x = vout - other - self.vtp
             moving = 0.0
         across = v - vout
-        if x <= -knee:
+        if x <= -KNEE_V:
             pmos = pmos_dv = pmos_dother = 0.0
         else:
-            if x >= knee:
-                overdrive, rounding = x, 1.0
-            else:
-                q = x + knee
-                overdrive, rounding = q * q / (4 * knee), q / (2 * knee)
-            # conductance k ov in series with rs
-            channel_g = self.kp * overdrive
-            grow = 1 + self.rsp * channel_g
-            conductance, slope = channel_g / grow, self.kp / (grow * grow)
+            conductance, slope = channel_conductance(x, self.kp, self.rsp)
             pmos = conductance * across
-            pmos_dv = conductance + moving * rounding * across * slope
-            pmos_dother = -rounding * across * slope
+            pmos_dv = conductance + moving * across * slope
+            pmos_dother = -across * slope
 
         # PMOS body diode into VOUT
         body_p, body_p_dv = self.pmos_diode(across)
@@ -164,19 +167,12 @@ class Bridge:
         else:
             x = gate - self.vtn
             moving = 0.0
-        if x <= -knee:
+        if x <= -KNEE_V:
             channel = channel_dv = 0.0
         else:
-            if x >= knee:
-                overdrive, rounding = x, 1.0
-            else:
-                q = x + knee
-                overdrive, rounding = q * q / (4 * knee), q / (2 * knee)
-            channel_g = self.kn * overdrive
-            grow = 1 + self.rsn * channel_g
-            conductance, slope = channel_g / grow, self.kn / (grow * grow)
+            conductance, slope = channel_conductance(x, self.kn, self.rsn)
             channel = conductance * v
-            channel_dv = conductance + moving * rounding * v * slope
+            channel_dv = conductance + moving * v * slope
 
         # NMOS body diode from ground
         body_n, body_n_dv = self.nmos_diode(-v)

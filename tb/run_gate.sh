@@ -50,15 +50,7 @@ run cal_ctrl_tb
 run cal_ctrl_reset_tb
 
 # Fail unless each bench printed its figure exactly once
-figure() {
-    local name=$1 log=$2 lines
-    lines=$(grep -cE "^$name = [0-9]+$" "$log" || true)
-    if [ "$lines" != 1 ]; then
-        echo "gate benches: $log has $lines '$name = N' lines" >&2
-        exit 1
-    fi
-    grep -E "^$name = [0-9]+$" "$log" | sed "s/^$name = //"
-}
+source "$(dirname "${BASH_SOURCE[0]}")/figure.sh"
 
 failures=$(figure failures "$build/cal_ctrl_tb.log")
 unknown_outputs=$(figure unknown_outputs "$build/cal_ctrl_reset_tb.log")

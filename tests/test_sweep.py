@@ -9,6 +9,7 @@ import pytest
 
 from measure import bench, records, sweep_figures
 from measure.waveform import MeasureError
+from test_measure import write_raw
 
 FIN = 200e3
 PERIOD = 1 / FIN
@@ -24,18 +25,6 @@ def load_datasheet():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    table = np.column_stack([vectors[name] for name in names])
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
-        handle.write(table.astype("<f8").tobytes())
 
 
 def side_waveforms(time, shift, gate_on, gate_off, reverse_amps, reverse_rad, peak_amps=0.2):

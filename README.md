@@ -150,6 +150,32 @@ The model bench then runs its own 20-cycle whole-circuit transistor run from coi
 
 The model reads 0.29 to 0.41 points low at every corner. At ff_cold the logic froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.005 points. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
 
+## Calibration records
+
+These records are make targets, not CI steps. Each CSV under doc/ names its generator in its first line.
+
+`make cal-sweep` holds both codes with bench sources and runs the whole rectifier at tt on transistors once for each code, 16 cycles from VOUT precharged to 0.92 of the peak, and measures the last 10 (doc/cal_sweep.csv, 68.6 minutes of wall time and 182 CPU-minutes at three runs at once). A run this short does not resolve PCE to hundredths of a point, so the reverse charge and the time that the switch node spends below 0 V after the gate's fall (early_ns) locate the best code on transistors. The body diode itself (node below -0.4 V) conducts after an early turn-off only from code 10 up, because the tank capacitor takes the current until then.
+
+| Code | 0 | 1 | 2 | 3 | 5 | 9 | 10 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| PCE, transistors (%) | 95.396 | 95.409 | 95.403 | 95.384 | 95.309 | 95.037 | 94.679 | 89.951 |
+| PCE, model, make model (%) | 95.043 | 95.055 | 95.054 | 95.038 | 94.970 | 94.710 | 94.625 | 91.703 |
+| reverse charge, worst cycle (%) | 0.251 | 0.0071 | 0 | 0 | 0 | 0 | 0 | 0 |
+| node below 0 V after turn-off (ns) | 0 | 0.08 | 14.5 | 35.5 | 78.4 | 161 | 283 | 753 |
+| body diode a cycle (ns) | 0 | 0 | 0 | 0 | 0 | 0 | 64 | 588 |
+
+Reverse charge is gone from code 2 and the node begins to undershoot at code 1, so the best code on transistors is 1 or 2, where the logic froze (code 1) and the model's best lies (code 1).
+
+`make passive` runs the same coil and load with both gates tied low, so that only the body diodes and the cross-coupled PMOS rectify (doc/passive.csv). At tt it gives 82.84% PCE and 78.82% VCE, against 95.36% and the model's ideal-control 97.34% for the IP.
+
+`make trim` steps the code from 0 for each of the 30 mismatch samples at ss_cold, ss_hot and ff_cold on the offset bench's 0.8 V/us ramp, as the logic does, until the gate falls with the switch node below 0 V, and records the residual there (doc/trim.csv, 40.4 minutes of wall time and 79 CPU-minutes at two runs at once). Every sample trimmed, none reached code 15. The untrimmed figure is the switch node at the gate's fall at code 0, the offset plus the turn-off delay's equivalent.
+
+| Corner | Untrimmed, lowest, median, highest (mV) | Code | Residual, lowest, median, highest (mV) | Residual (LSB) |
+|---|---|---|---|---|
+| ss_cold | 6.15, 17.09, 27.49 | 2 to 6 | -5.00, -2.09, -0.06 | -1.08 to -0.01 |
+| ss_hot | 10.86, 23.00, 34.16 | 2 to 5 | -6.89, -3.97, -0.39 | -0.98 to -0.06 |
+| ff_cold | 1.85, 12.64, 22.59 | 1 to 5 | -4.52, -2.76, -0.32 | -1.02 to -0.08 |
+
 ## Calibration logic flow
 
 flow/run.sh takes rtl/cal_ctrl.sv through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/cal_ctrl.sdc) in a 70 um by 70 um die, and repairs and times it at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate. The clock runs at 500 kHz, the highest input frequency. The detector flags must settle 0.7 us before the next edge and change no sooner than 100 ns after one, the codes must leave within 50 ns so that they reach the DAC inside the blanking time, and the asynchronous reset from power-good clears only the release synchroniser.
