@@ -89,7 +89,7 @@ The self-checking bench run on the flow's netlist with the kit's cell models and
 
 PCE at 500 kHz read three points low
 ------------------------------------
-The rectifier bench gave 91.93% at 500 kHz, where the model gave 94.87%. Forty cycles at 500 kHz last 80 us, a third of the load's 225 us time constant, so VOUT was still rising over the window and the energy going into the load capacitor was left out of the output. The model bench's own 500 kHz run at tt, whose PCE counts that energy, gave 94.69% over its last 4 cycles, where the stored energy was 35% of the input. The rectifier bench now counts the capacitor's energy change over its window as output too, and prints its share of the input as stored_share_pct.
+The rectifier bench gave 91.93% at 500 kHz, where the model gave 94.87%. Forty cycles at 500 kHz last 80 us, a third of the load's 225 us time constant, so VOUT was still rising over the window and the energy going into the load capacitor was left out of the output. The model bench's own transistor run at tt and 500 kHz, 26 cycles from coil on, whose PCE counts that energy, gave 95.00% at the frozen codes 4 and 4, against the model's 94.87% (`signoff sim signoff/rectifier.toml model --corner tt --at fin=500e3 --at cycles=26`). The rectifier bench now counts the capacitor's energy change over its window as output too, and prints its share of the input as stored_share_pct.
 
 Budgets against the first cut
 -----------------------------

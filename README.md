@@ -148,7 +148,7 @@ The model bench then runs its own 20-cycle whole-circuit transistor run from coi
 | model PCE at 100, 300, 400, 500 kHz, each at its own best code (%) | 95.10, 95.00, 94.94, 94.87 | 95.15, 95.06, 95.00, 94.94 | 94.08, 93.96, 93.90, 93.82 | 95.74, 95.64, 95.58, 95.52 |
 | model's best code at 100, 300, 400, 500 kHz | 1, 2, 3, 3 | 1, 2, 3, 3 | 1, 3, 3, 4 | 0, 2, 2, 3 |
 
-The model reads 0.29 to 0.41 points low at every corner. At ff_cold the logic froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.005 points. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
+The model reads 0.29 to 0.41 points low at every corner. At 500 kHz the same bench at tt, run for 26 cycles (`signoff sim signoff/rectifier.toml model --corner tt --at fin=500e3 --at cycles=26`), froze both sides at code 4 against the model's best of 3 and gave 95.00% on transistors against the model's 94.87%. At ff_cold the logic froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.005 points. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
 
 ## Calibration records
 
