@@ -126,4 +126,4 @@ trim:
 
 .PHONY: datasheet
 datasheet: deps
-	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/datasheet.py $(if $(RUN),--run "$(RUN)")

@@ -355,6 +355,7 @@ def main(argv=None):
     parser.add_argument("--passive", default=os.path.join(ROOT, "doc", "passive.csv"))
     parser.add_argument("--startup", help="the tt run's rectifier.raw, by default from the last signoff run")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
+    parser.add_argument("--run", help="the name of the signoff run behind values.csv, by default its time")
     arguments = parser.parse_args(argv)
     try:
         return write(arguments)
@@ -378,7 +379,7 @@ def write(arguments):
         raise DatasheetError(f"{arguments.values} has rows that the limits do not define: {', '.join(unknown)}")
     extracted = any(cell.get("name") == "comparator" and cell.get("layout") for cell in config.get("cell", []))
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(arguments.values), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    run_name = f"signoff run of {stamp}"
+    run_name = arguments.run or f"signoff run of {stamp}"
 
     print(f"reading {arguments.model}, {arguments.cal_sweep}, {arguments.trim}, {arguments.passive}", flush=True)
     model_record = read_model(arguments.model)

@@ -43,7 +43,7 @@ No block contains a feedback amplifier or a self-biased circuit: the bias curren
 
 ## Results
 
-The figures come from the CI run of 19 December 2026 on a clean clone: `signoff run signoff/rectifier.toml` (verdict SIGNOFF OPEN, every failing item in signoff/pending) and `signoff run signoff/comparator.toml` (verdict SIGNOFF PASS). The cal_code and model_agreement figures come from `make model` and the flow figures from `signoff sim signoff/rectifier.toml flow`, both run on the same day on the sources that CI runs. Each whole-circuit figure is from 40 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparators extracted. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
+The figures come from the CI run of 19 December 2026 on a clean clone: `signoff run signoff/rectifier.toml` and `signoff run signoff/comparator.toml`, both with the verdict SIGNOFF PASS. doc/datasheet.md, written by `make datasheet` from that run, lists every figure with its plots. Each whole-circuit figure is from 40 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparators extracted. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The figures come from the CI run of 19 December 2026 on a clean clone: `signoff 
 | flow_route, violations after detailed routing | 0 | 0 | | | | met |
 | flow_slack, worst setup and hold slack, slow and fast (ns) | >= 0 | 0.113 | | | | met |
 | flow_derate, derate in the slack figures (%) | >= 5 | 5.0 | | | | met |
-| pce_500k, stretch (%) | >= 85 | 91.93 | | | | met |
+| pce_500k, stretch (%) | >= 85 | 95.06 | | | | met |
 | reverse_stretch, stretch (%) | <= 0.5 | 0.0055 | 0.016 | 0 | 0.077 | met |
 
 The switching row judges two counts for each side: the lowest number of pulses of at least 100 ns in any cycle and the highest number of pulses of any width in any cycle. Every cycle of every corner gave exactly one pulse, the shortest 586 ns long (ff_cold). The same runs printed these figures, which have no row of their own:
@@ -191,14 +191,14 @@ The worst setup slack is 9.77 ns at the slow corner, on the 10 ns bound of the r
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, KLayout with its Python module, Magic, netgen, the sky130A PDK under $PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that all that failed stands in signoff/pending.
+You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, KLayout with its Python module, Magic, netgen, the sky130A PDK under $PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that all that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make typ` | compiles the logic for d_cosim, draws the comparator and simulates the whole rectifier at tt, printing PCE, VCE, reverse charge and the final codes |
-| `make test` | installs scipy, matplotlib and pytest from PyPI if they are missing, runs the own tests and the logic benches, draws the comparator, then runs `signoff run` on each configuration in signoff/ side by side |
+| `make test` | installs scipy, matplotlib and pytest from PyPI if they are missing, runs the own tests and the logic benches, draws the comparator, then runs `signoff run` on each configuration in signoff/ side by side, which includes the model bench and the OpenROAD flow |
 
 Other targets:
 
@@ -229,8 +229,24 @@ Each bench runs one ngspice thread. Each figure was taken with `/usr/bin/time si
 | offset, one sample | 21 s (two samples, 42.7 s) |
 | quiescent | 120 s |
 | logic (Icarus bench and reset test) | under 1 s |
+| model bench, blocks, fit, model and a 20-cycle whole-circuit run | 860 to 1020 s a corner in CI (blocks and fit 225 to 245 s, model 20 to 30 s) |
+| flow (OpenROAD, 2 cores) | 182 s |
+| cal-sweep, 16 cycles a code (record, not CI) | 683 s a code |
+| trim search (record, not CI) | 53 s a sample |
 
-Against the first cut, gear integration costs 25% more time points in the whole-circuit run and the extracted comparator about 25% more CPU a point, both measured on the first ten cycles at tt. The whole of .ci/run took 54 minutes of wall time and 228 CPU-minutes on 8 cores, faults included (the run of 19 December 2026 above). That is over the 30 minutes that CI aims at, and over the 180 CPU-minutes that would keep a 2-core machine inside the 120-minute limit. The spec rows took 32 minutes, because signoff starts the 500 kHz whole-circuit run after the offset mismatch set, and the faults 21 minutes, most of it the 90 offset samples of dac_msb_gate, which signoff runs two at a time.
+Against the first cut, gear integration costs 25% more time points in the whole-circuit run and the extracted comparator about 25% more CPU a point, both measured on the first ten cycles at tt.
+
+The whole of .ci/run took 69 minutes of wall time (4156 s) and 313 CPU-minutes on 8 cores in the CI run of 19 December 2026. The comparator configuration ran beside the rectifier's in 110 s.
+
+| Step | Wall time |
+|---|---|
+| Python packages, tools, build | 4 s |
+| own tests (pytest, 118 tests) | 39 s |
+| logic benches | under 1 s |
+| rectifier configuration, spec rows | 2846 s |
+| rectifier configuration, faults | 1262 s |
+
+That is over the 30 minutes that CI aims at, and over the 180 CPU-minutes that would keep a 2-core machine inside the 120-minute limit. Two things set the wall time. signoff starts the 500 kHz whole-circuit run last among the spec rows, so it runs alone at their end. The dac_msb_gate fault reruns the 90 offset samples of dac_margin two at a time, about 20 minutes. Most of the CPU goes to the whole-circuit runs: five in the rectifier bench, and four in the model bench, whose runs printed 64 CPU-minutes in all.
 
 ## Repository
 
