@@ -17,6 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import raw  # noqa: E402
+from measure.rectifier_figures import code_of  # noqa: E402
 
 GENERATOR = "doc/datasheet.py (make datasheet)"
 RUN_FOLDER = os.path.join(ROOT, "build", "signoff", "rectifier")
@@ -236,11 +237,6 @@ def figure_code(path, sweep, model, sweep_name, model_name):
     save_figure(plt, figure, path, "Figures against offset code", source)
 
 
-def decode(vectors, side, rail):
-    bits = [vectors[f"v(c{side}b{bit})"] > 0.5 * rail for bit in range(4)]
-    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
-
-
 def figure_startup(path, vectors, run_name):
     plt, figure, axes = new_figure(2, 1)
     time = vectors["time"] * 1e6
@@ -252,7 +248,7 @@ def figure_startup(path, vectors, run_name):
     top.legend(fontsize=7, loc="lower right")
     top.grid(True, alpha=0.3)
     for side, style in ((1, "-"), (2, "--")):
-        bottom.step(time, decode(vectors, side, rail), where="post", linestyle=style, label=f"code {side}")
+        bottom.step(time, code_of(vectors, side, rail), where="post", linestyle=style, label=f"code {side}")
     bottom.yaxis.get_major_locator().set_params(integer=True)
     bottom.set_xlabel("time from coil on (us)")
     bottom.set_ylabel("code")
@@ -520,7 +516,7 @@ def write(arguments):
     freeze = pick(values, "cal_freeze")
     if startup is not None:
         rail = float(np.max(startup["v(vdds)"]))
-        finals = [int(decode(startup, side, rail)[-1]) for side in (1, 2)]
+        finals = [int(code_of(startup, side, rail)[-1]) for side in (1, 2)]
         text.append(f"![start-up]({os.path.basename(pictures['startup'])})")
         text.append("")
         sentence = f"In the tt run the codes froze at {finals[0]} and {finals[1]}"

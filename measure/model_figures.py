@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from measure.rectifier_figures import PG_LOW_MARGIN_V, cycle_starts, powers
-from measure.waveform import MeasureError, first_rise, mean, rising_edges
+from measure.rectifier_figures import code_of, cycle_starts, powergood_rise, powers
+from measure.waveform import MeasureError, first_rise, mean
 
 CYCLES_MIN = 3
 
@@ -12,15 +12,12 @@ def frozen_codes(vectors):
     """Per side, the code that the logic froze and the freeze time, or (final code, None) if it never froze."""
     time = vectors["time"]
     rail = float(np.max(vectors["v(vdds)"]))
-    rises = rising_edges(time, vectors["v(xdut.xcontrol.pg)"] - 0.5 * vectors["v(vout)"], 0.0, -PG_LOW_MARGIN_V)
-    if len(rises) == 0:
-        raise MeasureError("power-good never rises from low")
+    powergood = powergood_rise(vectors)
     result = []
     for side in (1, 2):
-        bits = [vectors[f"v(c{side}b{bit})"][-1] > 0.5 * rail for bit in range(4)]
-        code = sum(1 << bit for bit, high in enumerate(bits) if high)
+        code = int(code_of(vectors, side, rail)[-1])
         try:
-            frozen = first_rise(time, vectors[f"v(f{side})"], 0.5 * rail, after=float(rises[0]))
+            frozen = first_rise(time, vectors[f"v(f{side})"], 0.5 * rail, after=powergood)
         except MeasureError:
             frozen = None
         result.append((code, frozen))

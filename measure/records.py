@@ -7,7 +7,8 @@ import re
 import statistics
 import sys
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from measure.ngspice import FIGURE
+
 TRIM_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
 TRIM_SAMPLES = 30
 CODES = range(16)

@@ -9,6 +9,7 @@ from measure.waveform import MeasureError, first_rise, gate_edges, integral, mea
 
 LOAD_OHM = 225.0
 LOAD_FARAD = 1e-6
+RAILS = (("vdds", "vdds"), ("refs", "vrefs"))
 CYCLES_MEASURED = 10
 GATE_ON_V = 0.5
 PULSE_HIGH_V = 1.0
@@ -53,8 +54,8 @@ def reverse_share(time, current, gate, begin, end):
     return integral(time, reverse_current, begin, end) / forward
 
 
-def powers(vectors, start, stop):
-    """Output, stored, input and rail powers over [start, stop].
+def powers(vectors, start, stop, rails=RAILS):
+    """Output, stored, input and rail powers over [start, stop]; rails are (node, source) pairs.
 
     A run that has not settled still charges the load capacitor, which counts as output."""
     time = vectors["time"]
@@ -62,11 +63,24 @@ def powers(vectors, start, stop):
     stored = 0.5 * LOAD_FARAD * (np.interp(stop, time, vout) ** 2 - np.interp(start, time, vout) ** 2) / (stop - start)
     power_out = mean(time, vout ** 2 / LOAD_OHM, start, stop) + stored
     power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], start, stop)
-    power_rails = mean(time, -vectors["v(vdds)"] * vectors["i(vdds)"] - vectors["v(refs)"] * vectors["i(vrefs)"], start, stop)
+    power_rails = sum(mean(time, -vectors[f"v({node})"] * vectors[f"i({source})"], start, stop) for node, source in rails)
     power_in = power_coil + power_rails
     if power_in <= 0:
         raise MeasureError(f"input power {power_in:.4g} W is not positive")
     return power_out, stored, power_in, power_rails
+
+
+def powergood_rise(vectors):
+    """Time at which power-good first crosses VOUT/2 after lying well below it."""
+    rises = rising_edges(vectors["time"], vectors["v(xdut.xcontrol.pg)"] - 0.5 * vectors["v(vout)"], 0.0, -PG_LOW_MARGIN_V)
+    if len(rises) == 0:
+        raise MeasureError("power-good never rises from low")
+    return float(rises[0])
+
+
+def code_of(vectors, side, rail, bits="v(c{side}b{bit})"):
+    """A side's code at every time point, from its four bit waveforms against half the rail."""
+    return sum((vectors[bits.format(side=side, bit=bit)] > 0.5 * rail).astype(int) << bit for bit in range(4))
 
 
 def figures(vectors, vpeak, fin):
@@ -90,11 +104,7 @@ def figures(vectors, vpeak, fin):
     result.append(("prail_uw", power_rails * 1e6))
     result.append(("stored_share_pct", 100 * stored / power_in))
 
-    # power-good counts as risen once it crosses VOUT/2 after lying well below it
-    rises = rising_edges(time, vectors["v(xdut.xcontrol.pg)"] - 0.5 * vout, 0.0, -PG_LOW_MARGIN_V)
-    if len(rises) == 0:
-        raise MeasureError("power-good never rises from low")
-    powergood = float(rises[0])
+    powergood = powergood_rise(vectors)
 
     # each active diode, cycle by cycle from the first whole cycle after power-good
     for side in (1, 2):
@@ -134,8 +144,7 @@ def figures(vectors, vpeak, fin):
         frozen = first_rise(time, vectors[f"v(f{side})"], 0.5 * rail, after=powergood)
         result.append(("freeze_cycles", (frozen - powergood) * fin))
     for side in (1, 2):
-        bits = [vectors[f"v(c{side}b{bit})"][-1] > 0.5 * rail for bit in range(4)]
-        result.append(("final_code", sum(1 << bit for bit, high in enumerate(bits) if high)))
+        result.append(("final_code", int(code_of(vectors, side, rail)[-1])))
 
     # switch-node slope just before the last turn-off
     for side in (1, 2):

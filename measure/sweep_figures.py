@@ -6,11 +6,10 @@ import sys
 import numpy as np
 
 from measure.bench import parameter, run
-from measure.rectifier_figures import GATE_ON_V, LOAD_OHM, cycle_starts, cycle_widths, pulses, reverse_share
+from measure.rectifier_figures import (CYCLES_MEASURED, GATE_ON_V, LOAD_FARAD, LOAD_OHM, RAILS, code_of, cycle_starts,
+                                       cycle_widths, pulses, reverse_share)
 from measure.waveform import MeasureError, mean, window
 
-LOAD_FARAD = 1e-6
-CYCLES_MEASURED = 10
 DIODE_ON_V = -0.4
 
 
@@ -106,18 +105,14 @@ def efficiency(vectors, vpeak, fin, rails):
 
 def held_code(vectors, rail):
     """The code that a side's comparator sees at the end of the run, from its VOUT-domain bits."""
-    codes = []
-    for side in (1, 2):
-        bits = [vectors[f"v(xdut.xcontrol.d{side}b{bit})"][-1] > 0.5 * rail for bit in range(4)]
-        codes.append(sum(1 << bit for bit, high in enumerate(bits) if high))
-    return codes
+    return [int(code_of(vectors, side, rail, "v(xdut.xcontrol.d{side}b{bit})")[-1]) for side in (1, 2)]
 
 
 def sweep(vectors, vpeak, fin, code=None):
     """Rows [(name, value)] and log of a run with both codes held."""
     time = vectors["time"]
     vout = vectors["v(vout)"]
-    rows, start, stop = efficiency(vectors, vpeak, fin, (("vdds", "vdds"), ("refs", "vrefs")))
+    rows, start, stop = efficiency(vectors, vpeak, fin, RAILS)
 
     # codes as the comparators see them
     seen = held_code(vectors, float(vout[-1]))

@@ -108,8 +108,8 @@ def main(argv):
         sweep = {row["code1"]: row["pce_pct"] for row in rows if row["kind"] == "code"}
         if fin != SWEEP_FIN_HZ:
             sweep = {code: result.pce_pct for code, result in code_sweep(parameters, fin).items()}
+            print(f"best codes at {fin / 1e3:.0f} kHz: {sorted(best_of(sweep))}", flush=True)
         best = best_of(sweep)
-        print(f"best codes at {fin / 1e3:.0f} kHz: {sorted(best)}", flush=True)
         print(f"model took {cpu_seconds():.0f} s CPU so far", flush=True)
 
         # transistors from coil on
