@@ -61,11 +61,11 @@ The first placement of the drawn comparator gave a turn-off delay of 36.2 ns at 
 
 Switch fit with a negative threshold
 ------------------------------------
-The model first fitted each switch's conductance as k (vg - vt) through its resistance at full and at 0.6 of the drive. On the bridge bench at ss_cold that gave a threshold of -1.08 V, because the routing estimate and the channel's mobility loss add a resistance that does not scale with overdrive. The bridge deck now gives each switch at 1, 0.8 and 0.6 of the drive, and the model fits R = rs + 1/(k (vg - vt)) through the three points: at tt vt = 1.13 V and rs = 0.39 ohm for the NMOS, 0.89 V and 0.41 ohm for the PMOS.
+The model first fitted each switch's conductance as k (vg - vt) through its resistance at full and at 0.6 of the drive. On the bridge bench at ss_cold that gave a threshold of -1.08 V, because the routing estimate and the channel's mobility loss add a resistance that does not scale with overdrive. The bridge deck now gives each switch at 1, 0.8 and 0.6 of the drive, and the model fits R = rs + 1/(k (vg - vt)) through the three points: at tt vt = 1.13 V and rs = 0.39 ohm for the NMOS, 0.89 V and 0.41 ohm for the PMOS (model bench at tt and ss_cold, `signoff sim signoff/rectifier.toml model_fit`).
 
 Diode fit off at the hot corner
 -------------------------------
-The body-diode fit solved V = n Vt ln(I) + b + Rs I through the drops at 1, 10 and 100 mA, which holds only while the saturation current lies far below 1 mA. At ss_hot the NMOS diode's saturation current is 43 nA and the fit missed its own 1 mA point by 1.6 uV, which its self-check rejects. The linear solution now only starts a Newton solve on the exact form.
+The body-diode fit solved V = n Vt ln(I) + b + Rs I through the drops at 1, 10 and 100 mA, which holds only while the saturation current lies far below 1 mA. At ss_hot the NMOS diode's saturation current is 43 nA and the fit missed its own 1 mA point by 1.6 uV, which its self-check rejects (`signoff sim signoff/rectifier.toml model_fit --corner ss_hot`). The linear solution now only starts a Newton solve on the exact form.
 
 Model events placed on the interpolant
 --------------------------------------

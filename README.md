@@ -119,7 +119,7 @@ The devices sit in rows inside their guard rings: NMOS rows in p-tap rings, PMOS
 
 The time-domain model in model/ integrates the coil (EMF, 2 ohm, parallel tank), the bridge, the 1 uF and 225 ohm load and both active diodes over one input period, and finds the periodic steady state by Newton's method on the state at the start of the period. Each switch is a channel whose conductance follows its gate, in parallel with its body diode. Each comparator is its turn-on trip and delay, its turn-off trip at the given code and delay, its blanking time and its arm level, with the latch's rules: it sets once armed, cannot reset while blanked, and re-arms only when its switch node rises above the arm level. The driver's edges ramp the gate, each gate pulse draws its charge from VOUT, and the control draws its quiescent current from VOUT. PCE counts the load capacitor's energy change over the period, as the transistor figure does, and every code within 0.001 points of the highest PCE counts as the highest.
 
-The model takes every parameter from its own block benches at the same corner, which the model bench runs through signoff with the extracted comparator. Nothing is shared with the other benches and nothing is cached.
+The model takes every parameter from its own block benches at the same corner, which the model bench runs through signoff with the extracted comparator. Nothing is shared with the other benches and nothing is cached. The tt column below is from `make model` on 19 December 2026 (the model bench at tt, its figures.txt).
 
 | Parameter | Deck | tt |
 |---|---|---|
