@@ -65,7 +65,7 @@ The model first fitted each switch's conductance as k (vg - vt) through its resi
 
 Diode fit off at the hot corner
 -------------------------------
-The body-diode fit solved V = n Vt ln(I) + b + Rs I through the drops at 1, 10 and 100 mA, which holds only while the saturation current lies far below 1 mA. At ss_hot the NMOS diode's saturation current is 43 nA and the fit missed its own 1 mA point by 1.6 uV, which its self-check rejects (`signoff sim signoff/rectifier.toml model_fit --corner ss_hot`). The linear solution now only starts a Newton solve on the exact form.
+The body-diode fit solved V = n Vt ln(I) + b + Rs I through the drops at 1, 10 and 100 mA, which holds only while the saturation current lies far below 1 mA. At ss_hot the NMOS diode's saturation current is 43 nA, and the fit, run on the figures of `signoff sim signoff/rectifier.toml model_fit --corner ss_hot`, missed its own 1 mA point by more than the 1 uV that its self-check allows (about 1.6 uV, worked by hand). The linear solution now only starts a Newton solve on the exact form.
 
 Model events placed on the interpolant
 --------------------------------------
