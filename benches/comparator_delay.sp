@@ -1,5 +1,6 @@
 comparator turn-on, turn-off and blanking delays
 .include ../cells/bias.spice
+.include ../cells/comparator.spice
 .include ../cells/driver.spice
 .include ../cells/bridge.spice
 .include ../cells/detector.spice
@@ -115,11 +116,13 @@ echo blank_ns = $&blank_ns
 set off_out_time = $&off_out
 
 * static turn-off trip at code 0, a 20 mV/us ramp after a set
-alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.8u -0.2 0.802u -0.03 3.802u 0.03 ]
-tran 5n 3.802u 0 20n
-meas tran trip0 find v(inp) when v(out)=$&half fall=1 from=0.8u to=3.802u
-if trip0 < -0.029 | trip0 > 0.029
-  echo "error: trip0 is not inside its ramp from -30 mV to 30 mV"
+* The ramp starts at -60 mV, so that a DAC unit group stuck in the input
+* branch, which moves the trip to about -45 mV, still trips inside it.
+alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.8u -0.2 0.802u -0.06 5.302u 0.03 ]
+tran 5n 5.302u 0 20n
+meas tran trip0 find v(inp) when v(out)=$&half fall=1 from=0.8u to=5.302u
+if trip0 < -0.059 | trip0 > 0.029
+  echo "error: trip0 is not inside its ramp from -60 mV to 30 mV"
   quit 1
 end
 
