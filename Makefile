@@ -21,14 +21,16 @@ $(COSIM): rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 	@echo "compiling $@"
 	iverilog -g2012 -o $@ rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 
-# Draw the comparator, always, because a planted fault patches its script
-gds:
-	$(PYTHON_EXE) layout/comparator.py
+# Draw the drawn blocks, always, because a planted fault patches a script
+DRAWN := comparator driver detector
 
-# Draw and check the comparator, then picture it
+gds:
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+
+# Draw and check the drawn blocks, then picture them
 layout: gds
-	signoff run signoff/comparator.toml
-	$(PYTHON_EXE) layout/comparator_png.py
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py $$cell || exit 1; done
 
 # Simulate the whole rectifier at typical
 typ: rtl gds
@@ -57,11 +59,11 @@ logic:
 flow:
 	bash flow/run.sh build/flow
 
-# Fit the model at every corner against its own transistor run, then tabulate
+# Run the whole circuit and fit the model at every corner, then tabulate
 .PHONY: model
 model: rtl gds
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/model
-	$(PYTHON) -m model.table build/model/spec/model doc/model.csv
+	signoff sim $(CONFIG) rectifier --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/model
+	$(PYTHON) -m model.table build/model/spec/rectifier doc/model.csv
 
 # Install the Python packages that the tests use
 deps:

@@ -5,9 +5,10 @@ rectifier whole circuit from coil on
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * run length
-* A side that steps all the way to code 15 freezes by about cycle 28, which
-* leaves the last ten of the 40 cycles for the figures.
-.param cycles = 40
+* Both sides freeze by about cycle 15 at 200 kHz and cycle 19 at 500 kHz,
+* before the last ten cycles that the figures measure. A side that freezes
+* later fails the run.
+.param cycles = {fin < 300e3 ? 30 : 32}
 .csparam tstop = {cycles / fin}
 
 * coil, parallel tank with wL = 40 ohm and Q = 20
@@ -88,11 +89,13 @@ XB20 A20 0 0 VDD VDD C2B0 sky130_fd_sc_hd__buf_2
 .control
 save v(AC1) v(AC2) i(VM1) i(VM2) v(VOUT) v(VDDS) i(VDDS) v(REFS) i(VREFS) i(VS1) i(VS2)
 + v(XDUT.GN1) v(XDUT.GN2) v(XDUT.XCONTROL.PG) v(F1) v(F2)
++ v(XDUT.XCONTROL.XSIDE1.XDETECTOR.RST) v(XDUT.XCONTROL.XSIDE2.XDETECTOR.RST)
 + v(C1B0) v(C1B1) v(C1B2) v(C1B3) v(C2B0) v(C2B1) v(C2B2) v(C2B3)
 tran 5n $&tstop 0 10n
 set filetype = binary
 write rectifier.raw v(AC1) v(AC2) i(VM1) i(VM2) v(VOUT) v(VDDS) i(VDDS) v(REFS) i(VREFS) i(VS1) i(VS2)
 + v(XDUT.GN1) v(XDUT.GN2) v(XDUT.XCONTROL.PG) v(F1) v(F2)
++ v(XDUT.XCONTROL.XSIDE1.XDETECTOR.RST) v(XDUT.XCONTROL.XSIDE2.XDETECTOR.RST)
 + v(C1B0) v(C1B1) v(C1B2) v(C1B3) v(C2B0) v(C2B1) v(C2B2) v(C2B3)
 .endc
 .end

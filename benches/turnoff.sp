@@ -4,12 +4,18 @@ turn-off delay at code zero
 .include ../cells/rectifier.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* run length
+* VOUT starts at 0.91 of the peak, its level at the slow corners, so that
+* the last four turn-offs of each side of the 9 cycles are close to settled.
+.param cycles = 9
+.param vstart = {0.91 * vpeak}
+.csparam tstop = {cycles / fin}
+
 * coil, parallel tank with wL = 40 ohm and Q = 20
 .param twopi = 6.283185307179586
 .param lcoil = {40 / (twopi * fin)}
 .param ccoil = {1 / (twopi * fin * 40)}
 .param emf = {vpeak * 802 / 800}
-.csparam tstop = {14 / fin}
 VEMF EMF T2 SIN(0 {emf} {fin})
 RSERIES EMF T1 2
 LTANK T1 T2 {lcoil}
@@ -19,21 +25,27 @@ RFLOAT T2 0 1G
 VM1 T1 AC1 0
 VM2 T2 AC2 0
 
-* off-chip load
+* off-chip load, precharged
 CLOAD VOUT 0 1u
 RLOAD VOUT 0 225
+.ic v(VOUT) = {vstart}
 
 * source returns
 VS1 S1 0 0
 VS2 S2 0 0
 
-* logic rail, bias current and reference
+* logic rail and bias current
 VDDS VDDS 0 {vdd}
 RDD VDDS VDD 1
 CDD VDD 0 100n
 IBIAS VDD IBIAS 10u
 RBIAS VDD IBIAS 10Meg
-VREFS REFS 0 1.2
+
+* reference, high for the first microsecond
+* At 2.4 V the power-good rise point lies above the precharged VOUT, so
+* power-good rises on the step to 1.2 V and the comparators start through
+* their own hold, as after a body-diode start-up.
+VREFS REFS 0 PWL(0 2.4 1u 2.4 1.02u 1.2)
 RREF REFS REF 10k
 
 XDUT AC1 AC2 VOUT S1 S2 0 IBIAS REF VDD

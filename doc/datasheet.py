@@ -21,7 +21,7 @@ from measure.rectifier_figures import code_of  # noqa: E402
 
 GENERATOR = "doc/datasheet.py (make datasheet)"
 RUN_FOLDER = os.path.join(ROOT, "build", "signoff", "rectifier")
-COMPARATOR_REPORT = os.path.join(ROOT, "build", "signoff", "comparator", "report.json")
+REPORT = os.path.join(ROOT, "build", "signoff", "{cell}", "report.json")
 LIMITS = os.path.join(ROOT, "signoff", "rectifier.limits.toml")
 CONFIG = os.path.join(ROOT, "signoff", "rectifier.toml")
 PENDING = os.path.join(ROOT, "signoff", "pending")
@@ -185,7 +185,7 @@ def save_figure(plt, figure, path, title, source):
     print(f"wrote {path}", flush=True)
 
 
-def figure_frequency(path, model, points, run_name, model_name):
+def figure_frequency(path, model, points, run_name, model_name, drawn):
     plt, figure, axes = new_figure()
     axis = axes[0][0]
     if model:
@@ -205,7 +205,7 @@ def figure_frequency(path, model, points, run_name, model_name):
     axis.set_title("PCE against input frequency")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    source = f"lines: model, {model_name if model else 'missing'}; points: transistors, comparator extracted, {run_name}"
+    source = f"lines: model, {model_name if model else 'missing'}; points: transistors, {extracted_text(drawn)}, {run_name}"
     save_figure(plt, figure, path, "PCE against input frequency", source)
 
 
@@ -237,7 +237,7 @@ def figure_code(path, sweep, model, sweep_name, model_name):
     save_figure(plt, figure, path, "Figures against offset code", source)
 
 
-def figure_startup(path, vectors, run_name):
+def figure_startup(path, vectors, run_name, drawn):
     plt, figure, axes = new_figure(2, 1)
     time = vectors["time"] * 1e6
     rail = float(np.max(vectors["v(vdds)"]))
@@ -255,7 +255,7 @@ def figure_startup(path, vectors, run_name):
     bottom.legend(fontsize=7)
     bottom.grid(True, alpha=0.3)
     top.set_title("Start-up at tt from VOUT = 0, logic co-simulated")
-    save_figure(plt, figure, path, "Start-up", f"transistors, comparator extracted, {run_name}")
+    save_figure(plt, figure, path, "Start-up", f"transistors, {extracted_text(drawn)}, {run_name}")
 
 
 def figure_offsets(path, trim_rows, trim_name):
@@ -316,15 +316,24 @@ def limit_text(spec):
     return text + " (stretch)" if spec.get("stretch") else text
 
 
-def view_of(spec, extracted):
+def names_of(drawn):
+    """The drawn blocks as words: "comparator, driver and detector"."""
+    return drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+
+
+def extracted_text(drawn):
+    return f"{names_of(drawn)} extracted" if drawn else "schematic"
+
+
+def view_of(spec, drawn):
     bench = spec["figure"].split(".")[0]
-    if bench == "model":
-        return "model"
+    if spec["figure"] in ("rectifier.code_error", "rectifier.pce_error_pts"):
+        return "model against transistors"
     if bench == "logic":
         return "RTL"
     if bench == "flow":
         return "OpenROAD flow"
-    return "transistors, comparator extracted" if extracted else "schematic"
+    return f"transistors, {extracted_text(drawn)}" if drawn else "schematic"
 
 
 def frequency_of(row, spec, corners):
@@ -373,7 +382,7 @@ def write(arguments):
     unknown = sorted({row["row"] for row in values} - set(specs))
     if unknown:
         raise DatasheetError(f"{arguments.values} has rows that the limits do not define: {', '.join(unknown)}")
-    extracted = any(cell.get("name") == "comparator" and cell.get("layout") for cell in config.get("cell", []))
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(arguments.values), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     run_name = arguments.run or f"signoff run of {stamp}"
 
@@ -401,7 +410,7 @@ def write(arguments):
     for row in values:
         if specs[row["row"]]["figure"] == "rectifier.pce_pct":
             points.append((row["where"].split()[0], frequency_of(row, specs[row["row"]], corners), row["value"]))
-    figure_frequency(pictures["pce_frequency"], model, points, run_name, run_label(model_record[0]) if model_record else "")
+    figure_frequency(pictures["pce_frequency"], model, points, run_name, run_label(model_record[0]) if model_record else "", drawn)
     if model is None:
         missing.append("The model curves of the PCE figure and of the code figure are not drawn, because doc/model.csv is missing (make model).")
     if sweep_record or model:
@@ -410,7 +419,7 @@ def write(arguments):
     if sweep_record is None:
         missing.append("The transistor points against code are not drawn, because doc/cal_sweep.csv is missing (make cal-sweep).")
     if startup is not None:
-        figure_startup(pictures["startup"], startup, run_name)
+        figure_startup(pictures["startup"], startup, run_name, drawn)
     else:
         missing.append("The start-up figure is not drawn, because the last signoff run left no tt rectifier.raw.")
     if trim_record:
@@ -472,9 +481,9 @@ def write(arguments):
     text += ["## Electrical characteristics", ""]
     text.append(
         f"Every figure of the last sign-off run ({run_name}, {os.path.relpath(arguments.values, ROOT)}) is listed by row and corner. "
-        "The whole-circuit figures come from 40 cycles from coil on at VOUT = 0 with the logic co-simulated. "
-        + ("The comparator is simulated as the netlist extracted from its layout and every other block as its schematic, although "
-           "signoff's netlist column names all of them schematic. " if extracted else "")
+        "The whole-circuit figures come from the last 10 of 30 cycles from coil on at VOUT = 0 with the logic co-simulated. "
+        + (f"The {names_of(drawn)} are simulated as the netlists extracted from their layouts and every other block as its schematic, "
+           "although signoff's netlist column names all of them schematic. " if drawn else "")
         + "Mismatch rows come from 30 fixed-seed samples at each corner they name.")
     text.append("")
     columns = list(corners)
@@ -492,7 +501,7 @@ def write(arguments):
                 cells.append(f"{fmt(min(numbers), 4)} to {fmt(max(numbers), 4)} ({len(numbers)})")
             else:
                 cells.append("")
-        rows.append([name, spec.get("about", ""), limit_text(spec), found[0]["unit"]] + cells + [view_of(spec, extracted)])
+        rows.append([name, spec.get("about", ""), limit_text(spec), found[0]["unit"]] + cells + [view_of(spec, drawn)])
     text += [table(["Row", "Figure", "Limit", "Unit"] + columns + ["View"], rows), ""]
     text += ["Where a corner has more than one value (both sides, or mismatch samples), the cell gives the lowest and the highest "
              "with the count in parentheses.", ""]
@@ -595,26 +604,27 @@ def write(arguments):
 
     # layout and area
     text += ["## Layout and area", ""]
-    text += ["![comparator layout](comparator_layout.png)", ""]
-    if os.path.exists(COMPARATOR_REPORT):
-        import json
-        with open(COMPARATOR_REPORT, encoding="utf-8") as handle:
+    import json
+    rows = []
+    for cell in drawn:
+        text += [f"![{cell} layout]({cell}_layout.png)", ""]
+        path = REPORT.format(cell=cell)
+        if not os.path.exists(path):
+            rows.append([cell, "", "", f"no run of signoff/{cell}.toml is in build/"])
+            continue
+        with open(path, encoding="utf-8") as handle:
             report = json.load(handle)
-        area = report.get("figures", {}).get("comparator.area_um2")
+        figures = report.get("figures", {})
         checks = report.get("checks", {})
-        states = [f"{name} {checks[name]['status']}" for name in ("drc", "lvs") if name in checks]
-        sentence = "The comparator is the only block drawn."
-        if area:
-            sentence += f" It covers {area:.0f} um2."
-        if states:
-            sentence += f" Its last signoff run of signoff/comparator.toml gave {', '.join(states)}."
-        text += [sentence, ""]
-    else:
-        text += ["The comparator is the only block drawn. Its area is not given, because no run of signoff/comparator.toml is in build/.", ""]
+        states = ", ".join(f"{name} {checks[name]['status']}" for name in ("drc", "lvs") if name in checks)
+        rows.append([cell, fmt(figures.get(f"{cell}.area_um2"), 5), fmt(figures.get(f"{cell}.wiring_fF"), 4),
+                     f"signoff/{cell}.toml: {states}, {report.get('verdict', '')}"])
+    text += [f"The {names_of(drawn)} are drawn. Every other block is simulated as its schematic.", ""]
+    text += [table(["Block", "Area (um2)", "Wiring (fF)", "Last run"], rows), ""]
 
     # references
     text += ["## References", ""]
-    rows = [["IP, calibrated, transistors with the comparator extracted", fmt(pick(values, "pce"), 5), fmt(pick(values, "vce"), 5), run_name]]
+    rows = [[f"IP, calibrated, transistors with the {names_of(drawn)} extracted", fmt(pick(values, "pce"), 5), fmt(pick(values, "vce"), 5), run_name]]
     if passive_record:
         comments, rows_passive = passive_record
         for row in rows_passive:

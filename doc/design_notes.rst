@@ -91,6 +91,34 @@ PCE at 500 kHz read three points low
 ------------------------------------
 The rectifier bench gave 91.93% at 500 kHz, where the model gave 94.87%. Forty cycles at 500 kHz last 80 us, a third of the load's 225 us time constant, so VOUT was still rising over the window and the energy going into the load capacitor was left out of the output. The model bench's own transistor run at tt and 500 kHz, 26 cycles from coil on, whose PCE counts that energy, gave 95.00% at the frozen codes 4 and 4, against the model's 94.87% (`signoff sim signoff/rectifier.toml model --corner tt --at fin=500e3 --at cycles=26`). The rectifier bench now counts the capacitor's energy change over its window as output too, and prints its share of the input as stored_share_pct.
 
+Offset bench that could not be relaxed
+--------------------------------------
+The offset bench takes 90 samples in CI, so its tolerances were tried for a cheaper run. With the default reltol of 1e-3 and a 5 ns cap on the fast ramp, sample 1 at ss_cold took 30% fewer Newton iterations and its figures moved by under 0.01 mV, but over the 30 samples at ss_cold the veff0 of sample 2 moved from 19.78 to 15.92 mV and that of sample 13 from 26.06 to 21.56 mV, and three slow-ramp trips moved by 0.7 to 0.8 mV (`signoff sim signoff/rectifier.toml offset --corner ss_cold --samples 30`, comparator and driver extracted, both settings). Each moved figure is a latch decision taken a few nanoseconds early. Ramping at 100 mV/us, with the code-0 ramp from -60 mV, saved only 3% of the iterations and moved trip0 by 1.3 mV, and trtol=3 saved 21% with the hazard that the note above describes. The bench keeps reltol=3e-4, trtol=1 and its ramps, because its figures would move.
+
+Turn-off bench from a cold start
+--------------------------------
+The turnoff bench charged VOUT from 0 V through the body diodes for 14 cycles before its last four turn-offs, and VOUT was still rising by 6 mV a cycle at the end. It now starts VOUT at 0.91 of the peak with power-good held off for 1 us by the reference, as the code sweep does, and runs 9 cycles. At ss_hot the worse side's delay is 27.18 ns against 27.17 ns from the cold start, and the other side's 26.94 ns against 27.10 ns, with the comparator extracted and the driver and detector as schematics (`signoff sim signoff/rectifier.toml turnoff --corner ss_hot`, both decks). Seven cycles left the worse side at 27.27 ns, because the tank's own transient, with a time constant of about six cycles, had not died out. The nine cycles took 327 s of CPU at ss_hot on a machine shared with other runs, where the ledger had priced the 14 cycles at 444 s.
+
+Trip table glitch at the default relative tolerance
+---------------------------------------------------
+The model's comparator deck was tried at the default reltol of 1e-3. It saved 13% of its CPU, but the code-4 trip moved from -23.12 to -23.92 mV while every other code moved by under 0.01 mV (`signoff sim signoff/rectifier.toml model_fit --corner tt`, both settings). The deck keeps reltol=3e-4.
+
+Quiescent bench at a longer step cap
+------------------------------------
+At a 100 ns or 250 ns cap in place of 20 ns, the quiescent bench stopped with a switch turned on while it measured, a latch solved into its other state. The bench keeps its 20 ns cap.
+
+Driver wiring
+-------------
+The first placement of the drawn driver gave a 1.016 ns gate fall and a 1.105 ns rise on the comparator_delay bench at ss_cold, against 0.860 and 0.918 ns for the schematic. The extracted devices alone give 0.843 ns, so the wiring was the cause. The two halves of each input inverter now face each other across the row gap, the input nets take the lowest tracks and every row top is level, which cut the wire on IN and on the first stage's output by about 40%. The fall is now 0.969 ns and the rise 1.052 ns (`signoff sim signoff/driver.toml comparator_delay --corner ss_cold`). About 16 fF of what remains is the output PMOS's own poly to VOUT and OUT. Via cuts placed off the 5 nm grid first failed DRC, and the script now snaps them.
+
+Detector balance
+----------------
+The first routing of the drawn detector had offsets of about -0.9 mV from OA and OB and +1.2 mV from XA and XB, found from the extracted capacitances. The couplings that mattered most were those of EVAL and RST, which switch as the latch starts, and half a micron of extra stub beside one side moved the offset by about 1 mV. A dummy sits in the middle of each A B | B A group, the XA and XB columns face each other, the precharge pair is outermost with EVAL on the lowest track under a VOUT track, and RST runs on the track between DA and DB. OA and OB now carry 25.54 and 25.34 fF of wiring, DA and DB 62.14 and 62.00 fF, and XA and XB 12.54 and 12.52 fF. Without mismatch the extracted detector flips 0.08 to 0.21 mV below the schematic at the four corners (`signoff sim signoff/detector.toml detector_offset`).
+
+Detector deck stopped at the gate's fall
+----------------------------------------
+The short offset deck first ran at trtol=2, which matched a 20 ps reference on the sample instant, but ss_cold sample 20 stopped with a time step too small at the bridge's source as the gate fell, and the deck did not catch it. The deck now runs at trtol=1 and checks after every run that it reached its end and that LATE settled at a logic level.
+
 Budgets against the first cut
 -----------------------------
 Some of the plan's first-cut budgets proved wrong once the blocks were simulated. The first-cut figures come from the schematic comparator, the drawn ones from its extracted netlist, both from the block benches named in the last column at the corners given.

@@ -80,10 +80,10 @@ The first cut was read as a designer reads it, from its netlists, benches, measu
    * - C1
      - The cal_code row would take its codes from the model's own run, which starts near the active VOUT. A start-up from VOUT = 0 in which a detector reads 0 once would freeze a side at code 0 where about 4 is best, with every other row still met.
      - medium
-     - The model bench runs its own 20-cycle whole-circuit transistor run from coil on at VOUT = 0 with the logic co-simulated, and code_error takes the codes frozen there. A side not frozen by the end of that run scores 16 codes, which fails the row, and the log says why.
-     - cal_code row at every corner (model bench); own tests with a side never frozen and with unequal distances in both orders
+     - code_error takes the codes frozen in a whole-circuit transistor run from coil on at VOUT = 0 with the logic co-simulated, which is now the rectifier bench's own 30-cycle run. A side that freezes after the first cycle of the measured window fails the run, and the log says why.
+     - cal_code row at every corner (rectifier bench); own tests with a side frozen inside the window on either side and with unequal distances in both orders
    * - C2
-     - The dac_msb_gate slip, caught by dac_margin, must also move a figure of the model.
+     - The dac_msb_gate slip, caught first by dac_margin and now by the comparator's turnoff_delay row, must also move a figure of the model.
      - medium
      - The model reads each code's trip from its own comparator deck. Under the slip, codes 0 to 7 trip 8 LSB low at tt (code 0 at -45.06 mV against 0.03 mV, code 7 at -81.12 mV against -39.56 mV), equal to codes 8 to 15, and the turn-on trip moves from -6.6 mV to -51.7 mV. The fit rejects a trip table that is not monotonic in code, which a model of an up-counting calibration cannot accept.
      - dac_msb_gate_model fault (model_fit bench at tt)

@@ -238,11 +238,11 @@ class Drawing:
                 assert left - right >= 0.2, f"band {band}: level {index} overlaps at {left:.2f} um"
         return floor + TRACK_PITCH * (len(levels) + 1)
 
-    def place_bands(self, bands, tracks):
-        """Place the bands bottom to top, rows side by side, each with its channel; return the top."""
+    def place_bands(self, bands, tracks, starts=None):
+        """Place the bands bottom to top, rows side by side, each with its channel and moved right by starts[band] um; return the top."""
         y = 0.0
         for band, rows in bands:
-            x = NWELL_OVER_TAP
+            x = NWELL_OVER_TAP + (starts or {}).get(band, 0.0)
             ceiling = y
             for row in rows:
                 ceiling = max(ceiling, self.draw_row(row, x, y + NWELL_OVER_TAP))

@@ -73,12 +73,15 @@ def simulate(name, deck, folder, names):
     log_path = os.path.join(folder, f"{name}.log")
     print(f"running {name} in {folder}", flush=True)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"{name} took {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
     with open(log_path) as handle:
         text = handle.read()
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
+    if process.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {process.returncode}"
         raise MeasureError(f"{name} failed ({detail}), log in {log_path}")
     try:
         return figures(text, names)

@@ -1,16 +1,14 @@
 """Figures of the whole-circuit rectifier run"""
 
-import sys
-
 import numpy as np
 
-from measure.bench import run
 from measure.waveform import MeasureError, first_rise, gate_edges, integral, mean, rising_edges, slope_at, window
 
 LOAD_OHM = 225.0
 LOAD_FARAD = 1e-6
 RAILS = (("vdds", "vdds"), ("refs", "vrefs"))
 CYCLES_MEASURED = 10
+CYCLES_LINE = ".param cycles = {fin < 300e3 ? 30 : 32}"
 GATE_ON_V = 0.5
 PULSE_HIGH_V = 1.0
 PULSE_LOW_V = 0.5
@@ -19,6 +17,8 @@ PG_LOW_MARGIN_V = 0.25
 HOLD_S = 1e-6
 SLOPE_LEAD_S = 35e-9
 SLOPE_HALF_S = 25e-9
+THRESHOLD_V = 1.0
+THRESHOLD_REARM_V = 2.0
 
 
 def cycle_starts(time, node, vout):
@@ -40,6 +40,18 @@ def pulses(time, gate):
 def cycle_widths(starts, found):
     """Per whole cycle, the widths of the pulses that rise inside it."""
     return [[fall - rise for rise, fall in found if begin <= rise < end] for begin, end in zip(starts[:-1], starts[1:])]
+
+
+def release_lags(time, gate, release, vout):
+    """For each gate fall through the switch threshold, the delay to the detector's release (its reset falling)."""
+    falls = rising_edges(time, -gate, -THRESHOLD_V, -THRESHOLD_REARM_V)
+    releases = rising_edges(time, 0.5 * vout - release, 0.0, -0.25 * float(np.max(vout)))
+    lags = []
+    for fall in falls:
+        later = releases[releases > fall - 5e-9]
+        if len(later):
+            lags.append(later[0] - fall)
+    return np.array(lags)
 
 
 def reverse_share(time, current, gate, begin, end):
@@ -104,6 +116,10 @@ def figures(vectors, vpeak, fin):
     result.append(("prail_uw", power_rails * 1e6))
     result.append(("stored_share_pct", 100 * stored / power_in))
 
+    # gate stress, VOUT across the other PMOS and the NMOS gates
+    lower = np.minimum(vectors["v(ac1)"][inside], vectors["v(ac2)"][inside])
+    result.append(("stress_v", float(np.max(np.maximum(vout[inside], vout[inside] - lower)))))
+
     powergood = powergood_rise(vectors)
 
     # each active diode, cycle by cycle from the first whole cycle after power-good
@@ -142,9 +158,22 @@ def figures(vectors, vpeak, fin):
     rail = float(np.max(vectors["v(vdds)"]))
     for side in (1, 2):
         frozen = first_rise(time, vectors[f"v(f{side})"], 0.5 * rail, after=powergood)
+        if frozen > start:
+            raise MeasureError(f"side {side} froze in cycle {frozen * fin:.2f}, after the measured window began in cycle"
+                               f" {start * fin:.2f}, so its figures would measure an uncalibrated circuit")
         result.append(("freeze_cycles", (frozen - powergood) * fin))
     for side in (1, 2):
         result.append(("final_code", int(code_of(vectors, side, rail)[-1])))
+
+    # detector release against the switch's turn-off over the window
+    # A release up to 5 ns before the gate's threshold crossing still counts as that turn-off's.
+    for side in (1, 2):
+        lags = release_lags(time[inside], vectors[f"v(xdut.gn{side})"][inside],
+                            vectors[f"v(xdut.xcontrol.xside{side}.xdetector.rst)"][inside], vout[inside])
+        if len(lags) == 0:
+            raise MeasureError(f"detector {side} never released after a turn-off in the last cycles")
+        result.append(("release_lag_ns", float(np.min(lags)) * 1e9))
+        result.append(("release_lag_ns", float(np.max(lags)) * 1e9))
 
     # switch-node slope just before the last turn-off
     for side in (1, 2):
@@ -154,7 +183,3 @@ def figures(vectors, vpeak, fin):
             raise MeasureError(f"gate {side} never falls in the last cycles")
         result.append(("slope_v_per_us", slope_at(time, node, falls[-1] - SLOPE_LEAD_S, SLOPE_HALF_S) * 1e-6))
     return result, log
-
-
-if __name__ == "__main__":
-    sys.exit(run("rectifier.raw", figures))

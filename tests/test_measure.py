@@ -94,8 +94,9 @@ def test_first_rise_missing_fails():
         first_rise(time, np.zeros(11), 0.5)
 
 
-def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), code=(5, 9), odd=None, charging=0.0):
-    """A synthetic whole-circuit run with known figures.
+def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), code=(5, 9), odd=None, charging=0.0,
+                  release=(6.25e-9, 2.5e-9)):
+    """A synthetic whole-circuit run with known figures; each detector releases a given time after its gate falls.
 
     odd maps (side, cycle) to "double", "empty", "short" or a reverse share for that cycle alone.
     """
@@ -144,6 +145,7 @@ def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), c
                 current = np.where(here, 0.0, current)
         vectors[f"i(vs{side})"] = current
         vectors[f"v(xdut.gn{side})"] = gate
+        vectors[f"v(xdut.xcontrol.xside{side}.xdetector.rst)"] = np.interp(time - release[side - 1], time, gate)
         node = np.where(forward | tail, -0.5 + 2.0 * (local - 0.1), 4.8)
         vectors[f"v(ac{side})"] = node
 
@@ -244,6 +246,43 @@ def test_rectifier_figures_never_frozen_fails():
     vectors = rectifier_run()
     vectors["v(f2)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
+        rectifier_figures.figures(vectors, VPEAK, FIN)
+
+
+def test_rectifier_freeze_inside_the_window_fails_the_run():
+    print("rectifier figures: a side that freezes after the window begins fails the run, either side")
+    for freeze in ((37, 12), (12, 37)):
+        with pytest.raises(MeasureError, match="uncalibrated"):
+            rectifier_figures.figures(rectifier_run(freeze=freeze), VPEAK, FIN)
+    rows, _ = rectifier_figures.figures(rectifier_run(freeze=(35, 12)), VPEAK, FIN)
+    assert values(rows, "freeze_cycles") == pytest.approx([35.0, 12.0], rel=1e-3)
+
+
+def test_rectifier_stress_is_the_worst_point_of_the_window_either_node():
+    print("rectifier figures: gate stress is VOUT less the lower switch node at its worst, either node")
+    assert values(rectifier_figures.figures(rectifier_run(), VPEAK, FIN)[0], "stress_v") == pytest.approx([5.0], abs=1e-3)
+    for node in ("v(ac1)", "v(ac2)"):
+        vectors = rectifier_run()
+        time = vectors["time"]
+        vectors[node] = np.where(np.abs(time - 45.2 * PERIOD) < 1e-9, -1.3, vectors[node])
+        vectors[node] = np.where(np.abs(time - 30.2 * PERIOD) < 1e-9, -2.0, vectors[node])
+        assert values(rectifier_figures.figures(vectors, VPEAK, FIN)[0], "stress_v") == pytest.approx([5.8], abs=1e-3)
+
+
+def test_rectifier_release_lag_per_side_both_orders():
+    print("rectifier figures: detector release after the gate's 1 V fall, each side, both orders")
+    # The gate and the release each step within one 1.25 ns point, the gate crossing 1 V 0.35 ns later in its step.
+    for release in ((6.25e-9, 2.5e-9), (2.5e-9, 6.25e-9)):
+        rows, _ = rectifier_figures.figures(rectifier_run(release=release), VPEAK, FIN)
+        expected = [delay * 1e9 - 0.35 for delay in release for _ in range(2)]
+        assert values(rows, "release_lag_ns") == pytest.approx(expected, abs=0.05)
+
+
+def test_rectifier_detector_never_released_fails():
+    print("rectifier figures: a detector whose reset never falls fails the run")
+    vectors = rectifier_run()
+    vectors["v(xdut.xcontrol.xside2.xdetector.rst)"] = np.full_like(vectors["time"], 4.5)
+    with pytest.raises(MeasureError, match="detector 2"):
         rectifier_figures.figures(vectors, VPEAK, FIN)
 
 

@@ -1,13 +1,13 @@
 """Model bench measurement tests"""
 
-import numpy as np
+from types import SimpleNamespace
+
 import pytest
 
-from measure import model_figures, ngspice
+from measure import model_figures, ngspice, rectifier_bench, rectifier_figures
 from measure.waveform import MeasureError
 
 FIN = 200e3
-PERIOD = 1 / FIN
 
 
 def deck_file(tmp_path, text):
@@ -49,71 +49,60 @@ def test_figures_missing_twice_or_garbled_fails():
         ngspice.figures("blank_ns = nan-ish\n", ["blank_ns"])
 
 
-def rectifier_vectors(vout_of_time, cycles=8, coil_power=0.1, frozen=(3.0, 4.0), codes=(1, 2)):
-    """A run whose coil delivers coil_power at the terminals and whose logic freezes at the given cycles."""
-    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
-    phase = 2 * np.pi * FIN * time
-    vout = vout_of_time(time)
-    ac1 = vout * np.maximum(np.sin(phase), 0) * 1.2 - 0.3
-    vectors = {"time": time, "v(vout)": vout, "v(ac1)": ac1, "v(ac2)": np.zeros_like(time),
-               "i(vm1)": np.full_like(time, 0.0), "i(vm2)": np.zeros_like(time),
-               "v(vdds)": np.full_like(time, 1.8), "i(vdds)": np.zeros_like(time),
-               "v(refs)": np.full_like(time, 1.2), "i(vrefs)": np.zeros_like(time)}
-    # constant coil power through a constant terminal voltage and current
-    vectors["v(ac2)"] = np.full_like(time, 1.0)
-    vectors["i(vm2)"] = np.full_like(time, coil_power)
-    vectors["v(xdut.xcontrol.pg)"] = np.where(time > PERIOD, vout, 0.0)
-    for side, (cycle, code) in enumerate(zip(frozen, codes), start=1):
-        flag = np.zeros_like(time) if cycle is None else np.where(time > cycle * PERIOD, 1.8, 0.0)
-        vectors[f"v(f{side})"] = flag
-        for bit in range(4):
-            vectors[f"v(c{side}b{bit})"] = np.full_like(time, 1.8 if code >> bit & 1 else 0.0)
-    return vectors
-
-
-def test_efficiency_known_answer():
-    vectors = rectifier_vectors(lambda time: np.full_like(time, 4.5))
-    found = model_figures.efficiency(vectors, FIN, 2 * PERIOD)
-    assert found["pce_pct"] == pytest.approx(100 * 4.5 ** 2 / 225 / 0.1, rel=1e-6)
-    assert found["cycles"] >= 5
-
-
-def test_efficiency_counts_stored_energy():
-    slope = 2e3
-    vectors = rectifier_vectors(lambda time: 4.0 + slope * time)
-    found = model_figures.efficiency(vectors, FIN, 2 * PERIOD)
-    begin, end = found["begin_us"] * 1e-6, found["end_us"] * 1e-6
-    vout = lambda t: 4.0 + slope * t
-    resistive = np.mean(vout(np.linspace(begin, end, 100001)) ** 2) / 225
-    stored = 0.5 * 1e-6 * (vout(end) ** 2 - vout(begin) ** 2) / (end - begin)
-    assert stored > 0.05 * resistive
-    assert found["pce_pct"] == pytest.approx(100 * (resistive + stored) / 0.1, rel=1e-4)
-
-
-def test_efficiency_too_few_cycles_fails():
-    vectors = rectifier_vectors(lambda time: np.full_like(time, 4.5), cycles=4)
-    with pytest.raises(MeasureError):
-        model_figures.efficiency(vectors, FIN, 2 * PERIOD)
-
-
-def test_frozen_codes_and_never_frozen_side():
-    vectors = rectifier_vectors(lambda time: np.full_like(time, 4.5), frozen=(3.0, None), codes=(5, 9))
-    (code1, when1), (code2, when2) = model_figures.frozen_codes(vectors)
-    assert (code1, code2) == (5, 9)
-    assert when1 == pytest.approx(3.0 * PERIOD, rel=1e-3)
-    assert when2 is None
-
-
 def test_code_error_nearest_best_both_orders():
-    assert model_figures.code_error([(3, 1e-5), (1, 1e-5)], {1, 2})[0] == 1
-    assert model_figures.code_error([(1, 1e-5), (3, 1e-5)], {1, 2})[0] == 1
-    assert model_figures.code_error([(0, 1e-5), (5, 1e-5)], {1, 2})[0] == 3
-    assert model_figures.code_error([(5, 1e-5), (0, 1e-5)], {2, 1})[0] == 3
+    print("model figures: code error is the worse side's distance to the nearest best code, both orders")
+    assert model_figures.code_error([3, 1], {1, 2})[0] == 1
+    assert model_figures.code_error([1, 3], {1, 2})[0] == 1
+    assert model_figures.code_error([0, 5], {1, 2})[0] == 3
+    assert model_figures.code_error([5, 0], {2, 1})[0] == 3
 
 
-def test_code_error_unfrozen_side_fails_the_row():
-    worst, log = model_figures.code_error([(1, 1e-5), (0, None)], {1})
-    assert worst == model_figures.NOT_FROZEN
-    assert "did not freeze" in log[1]
+def test_code_error_without_best_code_fails():
+    print("model figures: a model that gave no best code fails")
     with pytest.raises(MeasureError):
-        model_figures.code_error([(1, 1e-5), (1, 1e-5)], set())
+        model_figures.code_error([1, 1], set())
+
+
+def test_compare_known_answer(monkeypatch, tmp_path):
+    print("rectifier bench: model figures at the frozen codes against the run's PCE")
+    seen = []
+
+    def solve(parameters, code1, code2, fin):
+        seen.append((code1, code2, fin))
+        return SimpleNamespace(pce_pct=94.0, vce_pct=91.0, reverse_pct=0.01, diode_ns=3.0)
+
+    monkeypatch.setattr(rectifier_bench, "solve", solve)
+    sweep = {0: 93.9, 1: 94.5, 2: 94.4995, 3: 94.2}
+    rows = [{"kind": "ideal", "fin_khz": 200.0, "code1": 0, "code2": 0, "pce_pct": 97.0,
+             "vce_pct": 92.0, "reverse_pct": 0.0, "diode_ns": 0.0}]
+    measured = [("pce_pct", 95.5), ("vce_pct", 92.2), ("final_code", 3), ("final_code", 0)]
+    figures, log = rectifier_bench.compare(None, rows, sweep, measured, FIN, str(tmp_path), "tt")
+    found = dict(figures)
+    assert seen == [(3, 0, FIN)]
+    assert found["code_error"] == 1
+    assert found["pce_error_pts"] == pytest.approx(1.5)
+    assert found["pce_lost_pts"] == pytest.approx(0.5)
+    assert found["ideal_pce_pct"] == 97.0
+    assert sorted(value for name, value in figures if name == "best_code") == [1, 2]
+    assert len(log) == 2 and (tmp_path / "model.csv").exists()
+
+
+def test_compare_model_above_run_is_a_magnitude(monkeypatch, tmp_path):
+    print("rectifier bench: a model above the run gives a positive error too")
+    monkeypatch.setattr(rectifier_bench, "solve",
+                        lambda *args: SimpleNamespace(pce_pct=96.0, vce_pct=91.0, reverse_pct=0.0, diode_ns=0.0))
+    measured = [("pce_pct", 95.5), ("vce_pct", 92.2), ("final_code", 1), ("final_code", 1)]
+    figures, _ = rectifier_bench.compare(None, [], {0: 95.0, 1: 96.0}, measured, FIN, str(tmp_path), "tt")
+    assert dict(figures)["pce_error_pts"] == pytest.approx(0.5)
+    assert dict(figures)["code_error"] == 0
+
+
+def test_whole_circuit_cycles_from_the_record_run(monkeypatch, tmp_path):
+    print("rectifier bench: SIGNOFF_CYCLES replaces the deck's run length, which is otherwise kept")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/netlist.spice")
+    monkeypatch.delenv("SIGNOFF_CYCLES", raising=False)
+    assert rectifier_figures.CYCLES_LINE in rectifier_bench.whole_circuit().splitlines()
+    monkeypatch.setenv("SIGNOFF_CYCLES", "26")
+    text = rectifier_bench.whole_circuit().splitlines()
+    assert ".param cycles = 26" in text and rectifier_figures.CYCLES_LINE not in text
