@@ -73,6 +73,10 @@ pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # Own tests, then signoff on every configuration side by side
+# Each configuration may start five runs more than the machine has cores,
+# so that the five whole-circuit runs start at once and the short runs fill in.
+RUNS := $(shell echo $$(( $$(nproc) + 5 )))
+
 test: deps rtl gds pytest logic
 	@mkdir -p build/logs
 	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
@@ -80,7 +84,7 @@ test: deps rtl gds pytest logic
 	for config in $$configs; do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config started, log in build/logs/$$name.log"; \
-	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    signoff run -j $(RUNS) $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	failed=0; \
 	for pid in $$pids; do wait $$pid || failed=1; done; \

@@ -17,16 +17,16 @@ def window(time, start, stop):
 
 
 def integral(time, value, start, stop):
-    """Trapezoidal integral of value over [start, stop]."""
+    """Trapezoidal integral of value over [start, stop], its ends interpolated."""
     inside = window(time, start, stop)
-    return float(np.trapezoid(value[inside], time[inside]))
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, times))
 
 
 def mean(time, value, start, stop):
     """Time average of value over [start, stop]."""
-    inside = window(time, start, stop)
-    span = time[inside][-1] - time[inside][0]
-    return integral(time, value, start, stop) / span
+    return integral(time, value, start, stop) / (stop - start)
 
 
 def rising_edges(time, value, high, low):

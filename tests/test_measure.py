@@ -69,6 +69,15 @@ def test_integral_and_mean():
         mean(time, sine, 0, 3 * PERIOD)
 
 
+def test_window_ends_between_points_are_interpolated():
+    print("waveform: a window whose ends fall between points counts the slivers at both ends")
+    time = np.arange(5.0)
+    step = np.array([0.0, 0.0, 10.0, 10.0, 10.0])
+    assert integral(time, step, 1.5, 3.5) == pytest.approx(18.75, rel=1e-12)
+    assert mean(time, step, 1.5, 3.5) == pytest.approx(9.375, rel=1e-12)
+    assert mean(time, step[::-1], 0.5, 2.5) == pytest.approx(9.375, rel=1e-12)
+
+
 def test_rising_edges_hysteresis():
     print("waveform: a ringing square wave counts one edge a period")
     time = np.linspace(0, 10 * PERIOD, 100001)
