@@ -91,6 +91,89 @@ PCE at 500 kHz read three points low
 ------------------------------------
 The rectifier bench gave 91.93% at 500 kHz, where the model gave 94.87%. Forty cycles at 500 kHz last 80 us, a third of the load's 225 us time constant, so VOUT was still rising over the window and the energy going into the load capacitor was left out of the output. The model bench's own transistor run at tt and 500 kHz, 26 cycles from coil on, whose PCE counts that energy, gave 95.00% at the frozen codes 4 and 4, against the model's 94.87% (`signoff sim signoff/rectifier.toml model --corner tt --at fin=500e3 --at cycles=26`). The rectifier bench now counts the capacitor's energy change over its window as output too, and prints its share of the input as stored_share_pct.
 
+Whole-circuit CPU per cycle
+---------------------------
+The whole-circuit deck was profiled at tt to find what sets its time points, with libngspice driven by a callback that records every step attempted (8 cycles from coil on, 9943 accepted and 3043 rejected points). All but 3 of the rejected points were rejected on truncation error, not on Newton failures, and the rejected attempts took 31% of the iterations. Over 4.7 settled cycles the steps fell as follows, each event's window running from 100 ns before it to 30 ns after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Steps
+     - Rejected
+     - Iterations
+     - Nodes that set the step
+   * - gate rise: comparator decision, latch, driver, detector reset
+     - 28.5%
+     - 39.6%
+     - 31.7%
+     - comparator 55%, detector 33%, driver 5%
+   * - gate fall: latch, driver, detector sample and hold latch
+     - 25.4%
+     - 34.7%
+     - 27.9%
+     - comparator 42%, detector 40%, driver 13%
+   * - 10 ns step cap between events
+     - 27.2%
+     - 1.0%
+     - 16.8%
+     -
+   * - arm flag set, about 450 ns after the gate's fall
+     - 10.5%
+     - 14.7%
+     - 15.3%
+     - comparator
+   * - end of the blanking, about 146 ns after the gate's rise
+     - 3.8%
+     - 4.6%
+     - 4.0%
+     - comparator
+   * - XSPICE bridges and the co-simulated logic
+     - 0
+     - 0
+     - 0
+     -
+
+The node column is the node whose charge would allow the smallest step, because ngspice does not say which device set it. The bridges post no breakpoints once the codes are frozen, and removing every XSPICE device, with the codes held by sources, changed the iterations by 0.5%. Holding the detector's clock saved 7.4%, and the steps under 10 ps lie mostly on the detector's reset, release and latch clock and the driver's inner nodes. The cost is the circuit's own switching.
+
+Each change below was judged on the 30-cycle deck at tt, with the comparator extracted and the driver and detector as schematics (`signoff sim signoff/rectifier.toml rectifier --corner tt --at cycles=30` and the same deck run directly in ngspice), against a converged reference, the same deck at a 2.5 ns step cap, whose PCE is 95.4599% against 95.4180% for the deck as it stands. A change was to be taken if it lay no further from the reference in PCE, VCE and reverse charge, with the same pulse train and codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Iterations against the deck as it stands (176729)
+     - Result
+   * - ``set xtrtol=2`` with trtol=7
+     - -9.7%
+     - one gate pulse 11 ns short at 74.6 us
+   * - ``set xtrtol=3`` with trtol=7
+     - -13.1%
+     - side 2 froze at code 0 with 0.24% reverse charge
+   * - xtrtol=3 and bypass=1
+     - -13.0%, and 22% less CPU in a paired run
+     - the first cycle's pulse 75 ns long, another 8.7 ns short
+   * - bypass=1
+     - +6.3%, at about 18% less CPU an iteration
+     - pulse train and codes kept, reverse charge biased low
+   * - bypass=1 with vntol=1e-7 or an 8 ns cap
+     - +8.1% to +8.7%
+     - reverse charge further from the reference
+   * - abstol=1e-10 and vntol=1e-5
+     - -3.4%
+     - VCE and reverse charge further from the reference
+   * - chgtol=1e-13
+     - -22% on 8 cycles
+     - two gate edges missing, VOUT 23 mV low
+   * - maxord=3, newtrunc
+     - none on 8 cycles
+     - ngspice keeps gear at order 2 and this build ignores newtrunc
+   * - 2 fF in place of the bench's kit buffers
+     - -0.2%, and 11% to 13% less CPU in paired runs at tt, ss_cold and ff_cold
+     - within the deck's own round-off, not taken, because the buffers give the level shifters their real load and the logic its real edges
+
+The deck's own round-off sets what can be resolved. The same deck with 1e-21 F added across the load moved PCE by 0.0008 points and reverse charge by 1e-5 points, so it would itself fail the test above, and no change that alters the solution at all can pass it. Part of that spread was the measurement, not the circuit. The mean over a window took the first and last points inside it, which lie 0.2 to 7.7 ns inside the nominal ends, and the coil power's ripple made that sliver worth up to 0.014 points of PCE. The waveform measures now interpolate both ends, and the deck as it stands then gives 95.4184, 95.4184 and 95.4183% over three runs that differ only in round-off. The whole-circuit deck keeps trtol=1, gear and its 10 ns cap.
+
 Offset bench that could not be relaxed
 --------------------------------------
 The offset bench takes 90 samples in CI, so its tolerances were tried for a cheaper run. With the default reltol of 1e-3 and a 5 ns cap on the fast ramp, sample 1 at ss_cold took 30% fewer Newton iterations and its figures moved by under 0.01 mV, but over the 30 samples at ss_cold the veff0 of sample 2 moved from 19.78 to 15.92 mV and that of sample 13 from 26.06 to 21.56 mV, and three slow-ramp trips moved by 0.7 to 0.8 mV (`signoff sim signoff/rectifier.toml offset --corner ss_cold --samples 30`, comparator and driver extracted, both settings). Each moved figure is a latch decision taken a few nanoseconds early. Ramping at 100 mV/us, with the code-0 ramp from -60 mV, saved only 3% of the iterations and moved trip0 by 1.3 mV, and trtol=3 saved 21% with the hazard that the note above describes. The bench keeps reltol=3e-4, trtol=1 and its ramps, because its figures would move.
@@ -118,6 +201,46 @@ The first routing of the drawn detector had offsets of about -0.9 mV from OA and
 Detector deck stopped at the gate's fall
 ----------------------------------------
 The short offset deck first ran at trtol=2, which matched a 20 ps reference on the sample instant, but ss_cold sample 20 stopped with a time step too small at the bridge's source as the gate fell, and the deck did not catch it. The deck now runs at trtol=1 and checks after every run that it reached its end and that LATE settled at a logic level.
+
+Whole circuit with three blocks extracted
+-----------------------------------------
+Once the driver and the detector were drawn, the whole circuit was read again at every corner from the CI run of 20 December 2026, against the CI run of 19 December 2026 with only the comparator extracted. Every cycle from power-good on still has exactly one gate pulse on each side at every corner, the shortest 574.6 ns long (ff_cold) against 586 ns. PCE moved by at most 0.01 points (95.41, 95.53, 94.46 and 96.00% at tt, ss_cold, ss_hot and ff_cold), although the run is now 30 cycles long and its windows' ends are interpolated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - frozen codes, comparator extracted
+     - 1, 1
+     - 1, 1
+     - 2, 2
+     - 0, 0
+   * - frozen codes, three blocks extracted
+     - 1, 1
+     - 2, 2
+     - 2, 2
+     - 1, 0
+   * - cycles from power-good to frozen, later side, before and after
+     - 10.9, 10.9
+     - 10.9, 11.9
+     - 12.3, 12.3
+     - 10.3, 11.3
+   * - turn-off delay on the coil, worse side, before and after (ns)
+     -
+     - 20.20, 20.35
+     - 27.17, 27.37
+     -
+   * - detector release after the gate's 1 V fall, after (ns)
+     - -0.32
+     - -0.25
+     - -0.33
+     - -0.33
+
+The codes moved up by one at ss_cold on both sides and at ff_cold on side 1, and both new codes are among the model's highest-PCE codes (1 and 2 at ss_cold, 1 at ff_cold). The offset-only deck shows two reasons for the detector to report reverse current one code sooner: without mismatch the extracted detector flips 0.08 to 0.21 mV below its schematic, and at ss_cold it samples 0.50 to 0.56 ns after the gate's fall against 0.32 ns for the schematic, when the switch node has risen further. No whole-circuit run with the schematic detector at ss_cold or ff_cold was made, so which of the two moved the code is not shown. The turn-off delay on the coil grew by 0.15 to 0.2 ns, of which the extracted driver's slower fall accounts for about 0.1 ns (0.97 against 0.86 ns at ss_cold on the comparator_delay bench) and the turnoff bench's shorter run, which starts VOUT at its level, for the rest. The detector's release, the fall of its reset that starts the integration, comes 0.25 to 0.33 ns before the gate crosses 1 V in every turn-off of every corner's window, so the real comparator output buffer and driver keep the sample where the block bench puts it.
 
 Budgets against the first cut
 -----------------------------

@@ -87,3 +87,43 @@ The first cut was read as a designer reads it, from its netlists, benches, measu
      - medium
      - The model reads each code's trip from its own comparator deck. Under the slip, codes 0 to 7 trip 8 LSB low at tt (code 0 at -45.06 mV against 0.03 mV, code 7 at -81.12 mV against -39.56 mV), equal to codes 8 to 15, and the turn-on trip moves from -6.6 mV to -51.7 mV. The fit rejects a trip table that is not monotonic in code, which a model of an up-counting calibration cannot accept.
      - dac_msb_gate_model fault (model_fit bench at tt)
+
+Review of the plan after the specification
+------------------------------------------
+
+The landed sign-off and the plan for its budget, the drawn control and the regulated output were reviewed in the same way. B2, B3 and B5 concern the regulated output and the clamp, which are not built yet, and stand in signoff/pending with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - One whole-circuit run a corner at 30 cycles, the model's block decks, the offset and turn-off benches, the faults and the analog configurations come to about 185 to 190 CPU-minutes, over the 140 that keep a 2-core machine inside CI's limit, and removing every sub-0.1 ns point would save at most about 50.
+     - high
+     - The rectifier bench is one command that runs the whole circuit for 30 cycles and the model's block decks beside it, and the model bench with its own four whole-circuit runs is gone. The dac_msb_gate fault moved from the 90-sample offset row to the comparator's turn-off delay row. The turn-off bench starts VOUT at its level and runs 9 cycles in place of 14. Solver and bench changes were judged against a converged reference run and none was taken, because each moved the pulse train, the codes or the figures further from the reference than the deck's own round-off does.
+     - the ledger in the README, from the step and CPU times that .ci/run prints; the design notes on each attempt
+   * - B2
+     - A clamp on VOUT at 5.6 to 5.75 V lets the gate stress reach 6.2 to 6.35 V under a surge, above the 5.5 V for which the kit's g5v0d10v5 models are valid.
+     - high
+     - A clamp trip between 5.15 and 5.25 V, a 6.2 V surge, and stress_v judged at ss_hot and ff_cold.
+     - not built: the clamp_stress and clamp_leak rows and the surge bench stand in signoff/pending. The rectifier bench already prints stress_v in normal operation.
+   * - B3
+     - An enabled regulator charging its 1 uF at its current limit would load the calibration and the measured windows, and a 30-cycle run would measure VREG out of band.
+     - medium
+     - The mode input REGEN, low in every rectifier bench, and a regulated bench of about 38 cycles.
+     - not built: the reg_output row and the regulated bench stand in signoff/pending
+   * - B4
+     - A turn-off delay row sees the detector only as a few femtofarads on Q, so a layout that unbalanced OA and OB, the mechanism of the 8.7 mV offset found in the first detector, would pass.
+     - medium
+     - The detector's configuration holds detector_offset, within 3.7 mV over 30 mismatch samples at ss_cold, ss_hot and ff_cold on the extracted detector, on a short offset-only deck that also prints the sample instant against the driver's gate fall.
+     - detector_offset row of signoff/detector.toml; the wiring capacitance of OA and OB, DA and DB, and XA and XB in the extracted netlist, equal within 1%
+   * - B5
+     - The regulator's current limit is a second loop through the pass gate, active for about 20 cycles after every power-good rise, which the voltage loop's phase margin does not cover.
+     - medium
+     - reg_stability covers every loop, the current limit measured in limit with VREG on 33 ohm.
+     - not built: the reg_stability row and its loop-gain bench stand in signoff/pending

@@ -41,31 +41,33 @@ The IP is specified with a coil whose tank is tuned in parallel (wL = 40 ohm, Q 
 
 ## Electrical characteristics
 
-Every figure of the last sign-off run (the CI run of 19 December 2026 on a clean clone, signoff run of 18:39 UTC, build/signoff/rectifier/spec/values.csv) is listed by row and corner. The whole-circuit figures come from 40 cycles from coil on at VOUT = 0 with the logic co-simulated. The comparator is simulated as the netlist extracted from its layout and every other block as its schematic, although signoff's netlist column names all of them schematic. Mismatch rows come from 30 fixed-seed samples at each corner they name.
+Every figure of the last sign-off run (CI run of 20 December 2026 on a clean clone of be511db, build/signoff/rectifier/spec/values.csv) is listed by row and corner. The whole-circuit figures come from the last 10 of 30 cycles from coil on at VOUT = 0 with the logic co-simulated. The comparator, driver and detector are simulated as the netlists extracted from their layouts and every other block as its schematic, although signoff's netlist column names all of them schematic. Mismatch rows come from 30 fixed-seed samples at each corner they name.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | View |
 |---|---|---|---|---|---|---|---|---|
-| dc_output | DC load current at 5 V peak, 200 kHz, calibrated | at least 20 | mA | 20.434 |  |  |  | transistors, comparator extracted |
-| switching | gate pulses per input cycle of each active diode, calibrated | at least 1, at most 1 | pulses | 1 | 1 | 1 | 1 | transistors, comparator extracted |
-| startup | input cycles from coil on to power-good, through the body diodes | at least 0, at most 50 | cycles | 1.808 | 2.777 | 2.4257 | 1.3403 | transistors, comparator extracted |
-| pce | PCE at the rectifier terminals, 200 kHz, calibrated | at least 80 | % | 95.404 | 95.535 | 94.453 | 96.002 | transistors, comparator extracted |
-| vce | VCE against the open-circuit peak, 200 kHz | at least 85 | % | 91.953 | 92.144 | 91.205 | 92.395 | transistors, comparator extracted |
-| reverse_charge | reverse charge per cycle of each active diode, share of its forward charge, calibrated | at least 0, at most 2 | % | 0.005407 to 0.005544 (2) | 0.01572 to 0.01587 (2) | 0 | 0.07652 to 0.07673 (2) | transistors, comparator extracted |
-| cal_freeze | input cycles from power-good to a frozen offset code, each comparator | at least 0, at most 64 | cycles | 10.88 | 10.912 | 12.261 | 10.349 | transistors, comparator extracted |
-| dac_margin | DAC range less the untrimmed offset and the turn-off delay's equivalent | at least 2 | LSB |  | 9.085 to 13.66 (30) | 10.21 to 13.46 (30) | 9.87 to 14.57 (30) | transistors, comparator extracted |
-| turnoff_delay | zero crossing to gate, code zero, 4.5 V peak | at least 0, at most 50 | ns |  | 20.13 to 20.2 (2) | 27.1 to 27.17 (2) |  | transistors, comparator extracted |
-| quiescent | control quiescent current from VOUT | at least 0, at most 600 | uA | 460.66 |  |  |  | transistors, comparator extracted |
-| cal_code | frozen code against the model's highest-PCE code, each comparator | at least 0, at most 1 | codes | 0 | 0 | 0 | 1 | model |
-| model_agreement | model PCE against transistor PCE, magnitude | at least 0, at most 2 | points | 0.30379 | 0.41422 | 0.37841 | 0.28755 | model |
+| dc_output | DC load current at 5 V peak, 200 kHz, calibrated | at least 20 | mA | 20.433 |  |  |  | transistors, comparator, driver and detector extracted |
+| switching | gate pulses per input cycle of each active diode, calibrated | at least 1, at most 1 | pulses | 1 | 1 | 1 | 1 | transistors, comparator, driver and detector extracted |
+| startup | input cycles from coil on to power-good, through the body diodes | at least 0, at most 50 | cycles | 1.8082 | 2.7772 | 2.4281 | 1.3404 | transistors, comparator, driver and detector extracted |
+| pce | PCE at the rectifier terminals, 200 kHz, calibrated | at least 80 | % | 95.415 | 95.534 | 94.456 | 96.003 | transistors, comparator, driver and detector extracted |
+| vce | VCE against the open-circuit peak, 200 kHz | at least 85 | % | 91.949 | 92.137 | 91.197 | 92.395 | transistors, comparator, driver and detector extracted |
+| reverse_charge | reverse charge per cycle of each active diode, share of its forward charge, calibrated | at least 0, at most 2 | % | 0.005917 to 0.006059 (2) | 0 | 0 | 0.00001816 to 0.07898 (2) | transistors, comparator, driver and detector extracted |
+| cal_freeze | input cycles from power-good to a frozen offset code, each comparator | at least 0, at most 64 | cycles | 10.88 | 11.912 | 12.258 | 10.35 to 11.35 (2) | transistors, comparator, driver and detector extracted |
+| dac_margin | DAC range less the untrimmed offset and the turn-off delay's equivalent | at least 2 | LSB |  | 9.049 to 13.62 (30) | 10.18 to 13.43 (30) | 9.835 to 14.54 (30) | transistors, comparator, driver and detector extracted |
+| turnoff_delay | zero crossing to gate, code zero, 4.5 V peak | at least 0, at most 50 | ns |  | 20.16 to 20.35 (2) | 27.16 to 27.37 (2) |  | transistors, comparator, driver and detector extracted |
+| quiescent | control quiescent current from VOUT | at least 0, at most 600 | uA | 460.66 |  |  |  | transistors, comparator, driver and detector extracted |
+| cal_code | frozen code against the model's highest-PCE code, each comparator | at least 0, at most 1 | codes | 0 | 0 | 0 | 1 | model against transistors |
+| model_agreement | model PCE against transistor PCE, magnitude | at least 0, at most 2 | points | 0.36072 | 0.43299 | 0.43145 | 0.31632 | model against transistors |
 | logic_bench | self-checking Icarus bench of the calibration logic against its reference model | at least 0, at most 0 | failures | 0 |  |  |  | RTL |
 | logic_reset | outputs unknown after reset in Icarus | at least 0, at most 0 | outputs | 0 |  |  |  | RTL |
 | flow_route | violations after detailed routing in the kit's OpenROAD flow | at least 0, at most 0 | violations | 0 |  |  |  | OpenROAD flow |
 | flow_slack | setup and hold slack at the slow and fast corners | at least 0 | ns | 0.1128 |  |  |  | OpenROAD flow |
 | flow_derate | on-chip variation derate applied in the slack figures | at least 5 | % | 5 |  |  |  | OpenROAD flow |
-| pce_500k | PCE at 500 kHz, calibrated | at least 85 (stretch) | % | 95.055 |  |  |  | transistors, comparator extracted |
-| reverse_stretch | reverse charge per cycle, share of forward charge, calibrated | at least 0, at most 0.5 (stretch) | % | 0.005407 to 0.005544 (2) | 0.01572 to 0.01587 (2) | 0 | 0.07652 to 0.07673 (2) | transistors, comparator extracted |
+| pce_500k | PCE at 500 kHz, calibrated | at least 85 (stretch) | % | 95.044 |  |  |  | transistors, comparator, driver and detector extracted |
+| reverse_stretch | reverse charge per cycle, share of forward charge, calibrated | at least 0, at most 0.5 (stretch) | % | 0.005917 to 0.006059 (2) | 0 | 0 | 0.00001816 to 0.07898 (2) | transistors, comparator, driver and detector extracted |
 
 Where a corner has more than one value (both sides, or mismatch samples), the cell gives the lowest and the highest with the count in parentheses.
+
+These rows of the specification have no value in that run: reg_output, reg_regulation, reg_stability, clamp_stress, clamp_leak.
 
 ![PCE against frequency](datasheet_pce_frequency.png)
 
@@ -128,7 +130,17 @@ Source: make trim (measure/records.py) from signoff sim signoff/rectifier.toml t
 
 ![comparator layout](comparator_layout.png)
 
-The comparator is the only block drawn. It covers 8644 um2. Its last signoff run of signoff/comparator.toml gave drc pass, lvs pass.
+![driver layout](driver_layout.png)
+
+![detector layout](detector_layout.png)
+
+The comparator, driver and detector are drawn. Every other block is simulated as its schematic.
+
+| Block | Area (um2) | Wiring (fF) | Last run |
+|---|---|---|---|
+| comparator | 8643.8 | 1262 | signoff/comparator.toml: drc pass, lvs pass, PASS |
+| driver | 1268.8 | 235.7 | signoff/driver.toml: drc pass, lvs pass, PASS |
+| detector | 3917.9 | 575.4 | signoff/detector.toml: drc pass, lvs pass, PASS |
 
 ## References
 
@@ -136,11 +148,20 @@ The passive bridge is the same bridge with both NMOS gates held low, so that onl
 
 | Bridge at tt, 200 kHz | PCE (%) | VCE (%) | Source |
 |---|---|---|---|
-| IP, calibrated, transistors with the comparator extracted | 95.404 | 91.953 | the CI run of 19 December 2026 on a clean clone, signoff run of 18:39 UTC |
+| IP, calibrated, transistors with the comparator, driver and detector extracted | 95.415 | 91.949 | CI run of 20 December 2026 on a clean clone of be511db |
 | Passive bridge, schematic | 82.838 | 78.822 | make passive (measure/records.py) from signoff sim signoff/rectifier.toml passive --corner tt |
-| Ideal control, model | 97.339 | 92.081 | make model: model/command.py at each corner, run by signoff sim into build/model/spec/model, collected by model/table.py |
+| Ideal control, model | 97.339 | 92.081 | model/table.py from the rectifier bench (measure/rectifier_bench.py) at each corner, in the CI run of 20 December 2026 on a clean clone of be511db |
 
 ## What was not run
 
 - The code sweep and the passive bridge were run at tt only.
 - The trim search finds each code from the comparator bench's ramp, not through the detector and the logic, which only the whole-circuit runs do, at one mismatch-free sample a corner.
+- rectifier:spec:reg_output: not built: the regulator and the regulated bench are not built yet
+- rectifier:spec:reg_regulation: not built: the regulator and its block bench are not built yet
+- rectifier:spec:reg_stability: not built: the regulator and its loop-gain bench are not built yet
+- rectifier:spec:clamp_stress: not built: the over-voltage clamp and the surge bench are not built yet
+- rectifier:spec:clamp_leak: not built: the over-voltage clamp and its leakage bench are not built yet
+- regulator: not built: cells/regulator.spice, the 3.3 V regulator with its current limit, enabled by power-good and REGEN
+- clamp: not built: cells/clamp.spice, the over-voltage clamp on VOUT
+- regulated_bench: not built: the whole circuit from coil on with REGEN high and 20 mA from VREG
+- surge_bench: not built: both active diodes with the clamp while the open-circuit peak surges to 6.2 V
