@@ -2,7 +2,7 @@
 
 import os
 
-from devices import ISLAND_GAP, Drawing, Gap, Island, Row, dummy, single
+from devices import ISLAND_GAP, Gap, Island, Row, build, dummy, single
 
 OUTPUT = os.path.join("build", "gds", "comparator.gds")
 
@@ -252,15 +252,6 @@ TRACKS = {
     ],
 }
 
-def build():
-    """Place the rows bottom to top with their channels, then the risers, labels and marker."""
-    drawing = Drawing("comparator", RISERS)
-    summit = drawing.place_bands(BANDS, TRACKS)
-    drawing.rise_and_label(PORTS, summit)
-    drawing.write(OUTPUT)
-    islands = sum(isinstance(island, Island) for _, rows in BANDS for row in rows for island in row.islands)
-    print(f"{islands} islands", flush=True)
-
 
 if __name__ == "__main__":
-    build()
+    build("comparator", BANDS, TRACKS, RISERS, PORTS, OUTPUT)

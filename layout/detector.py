@@ -2,7 +2,7 @@
 
 import os
 
-from devices import ISLAND_GAP, NWELL_OVER_TAP, RING, RING_CLEAR, ROW_GAP, Drawing, Gap, Island, Row, dummy, single
+from devices import ISLAND_GAP, NWELL_OVER_TAP, RING, RING_CLEAR, ROW_GAP, Gap, Island, Row, build, dummy, single
 
 OUTPUT = os.path.join("build", "gds", "detector.gds")
 
@@ -208,15 +208,5 @@ TRACKS = {
 }
 
 
-def build():
-    """Place the bands with their channels, then the risers, labels and marker."""
-    drawing = Drawing("detector", RISERS)
-    summit = drawing.place_bands(BANDS, TRACKS, STARTS)
-    drawing.rise_and_label(PORTS, summit)
-    drawing.write(OUTPUT)
-    islands = sum(isinstance(island, Island) for _, rows in BANDS for row in rows for island in row.islands)
-    print(f"{islands} islands", flush=True)
-
-
 if __name__ == "__main__":
-    build()
+    build("detector", BANDS, TRACKS, RISERS, PORTS, OUTPUT, STARTS)

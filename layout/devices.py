@@ -280,3 +280,13 @@ class Drawing:
         self.layout.write(output)
         size = self.top.bbox()
         print(f"wrote {output}: {size.width() / 1000:.1f} um x {size.height() / 1000:.1f} um", flush=True)
+
+
+def build(name, bands, tracks, risers, ports, output, starts=None):
+    """Draw a cell of bands: rows and channels, then the risers, labels and marker."""
+    drawing = Drawing(name, risers)
+    summit = drawing.place_bands(bands, tracks, starts)
+    drawing.rise_and_label(ports, summit)
+    drawing.write(output)
+    islands = sum(isinstance(island, Island) for _, rows in bands for row in rows for island in row.islands)
+    print(f"{islands} islands", flush=True)
