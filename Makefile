@@ -73,11 +73,11 @@ pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # Own tests, then signoff on every configuration side by side
-# signoff starts the rectifier's 500 kHz run after every offset sample, so
-# that configuration may start all of its runs at once and let them share
-# the cores. The others start as many runs as there are cores.
-CORES := $(shell nproc)
-RUNS_RECTIFIER := $(shell echo $$(( $(CORES) + 100 )))
+# Each configuration may start five runs more than the machine has cores,
+# so that the five whole-circuit runs start at once and the short runs fill
+# in. Every run at once ran out of memory, because each ngspice run takes
+# about 400 MB while it reads the kit's models.
+RUNS := $(shell echo $$(( $$(nproc) + 5 )))
 
 test: deps rtl gds pytest logic
 	@mkdir -p build/logs
@@ -86,8 +86,7 @@ test: deps rtl gds pytest logic
 	for config in $$configs; do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config started, log in build/logs/$$name.log"; \
-	    runs=$(CORES); [ $$name = rectifier ] && runs=$(RUNS_RECTIFIER); \
-	    signoff run -j $$runs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    signoff run -j $(RUNS) $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	failed=0; \
 	for pid in $$pids; do wait $$pid || failed=1; done; \

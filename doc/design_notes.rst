@@ -174,6 +174,10 @@ Each change below was judged on the 30-cycle deck at tt, with the comparator ext
 
 The deck's own round-off sets what can be resolved. The same deck with 1e-21 F added across the load moved PCE by 0.0008 points and reverse charge by 1e-5 points, so it would itself fail the test above, and no change that alters the solution at all can pass it. Part of that spread was the measurement, not the circuit. The mean over a window took the first and last points inside it, which lie 0.2 to 7.7 ns inside the nominal ends, and the coil power's ripple made that sliver worth up to 0.014 points of PCE. The waveform measures now interpolate both ends, and the deck as it stands then gives 95.4184, 95.4184 and 95.4183% over three runs that differ only in round-off. The whole-circuit deck keeps trtol=1, gear and its 10 ns cap.
 
+Every run at once ran out of memory
+-----------------------------------
+signoff starts the rectifier's 500 kHz run only after all 90 offset samples have started, so it ends alone at the end of the spec rows. Letting that configuration start all of its runs at once (`signoff run -j 108`) had the kernel kill the whole-circuit runs a few seconds into their transients, because about a hundred ngspice runs each took 350 to 500 MB while they read the kit's models, more than the machine's 23 GB. make test goes back to five runs more than the machine has cores for each configuration, which ran without a kill in the CI run of 20 December 2026.
+
 Offset bench that could not be relaxed
 --------------------------------------
 The offset bench takes 90 samples in CI, so its tolerances were tried for a cheaper run. With the default reltol of 1e-3 and a 5 ns cap on the fast ramp, sample 1 at ss_cold took 30% fewer Newton iterations and its figures moved by under 0.01 mV, but over the 30 samples at ss_cold the veff0 of sample 2 moved from 19.78 to 15.92 mV and that of sample 13 from 26.06 to 21.56 mV, and three slow-ramp trips moved by 0.7 to 0.8 mV (`signoff sim signoff/rectifier.toml offset --corner ss_cold --samples 30`, comparator and driver extracted, both settings). Each moved figure is a latch decision taken a few nanoseconds early. Ramping at 100 mV/us, with the code-0 ramp from -60 mV, saved only 3% of the iterations and moved trip0 by 1.3 mV, and trtol=3 saved 21% with the hazard that the note above describes. The bench keeps reltol=3e-4, trtol=1 and its ramps, because its figures would move.

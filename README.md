@@ -290,7 +290,7 @@ That is over the 30 minutes that CI aims at and over the 140 CPU-minutes of the 
 | turnoff, two corners | about 12 minutes | shortened from 14 to 9 cycles with VOUT started at its level; 7 cycles moved the worse side by 0.1 ns |
 | faults on the rectifier configuration | 10 minutes of wall time | none is aimed at a whole-circuit run |
 
-signoff starts the 500 kHz run only after every offset sample has started, so in this run it ended alone, several minutes after the others. make test now lets the rectifier configuration start all of its runs at once (`-j` the core count plus 100), so that the whole-circuit runs start together and the short runs share the cores with them.
+make test lets each configuration start five runs more than the machine has cores (`-j` 13 here), so that the four whole-circuit runs at 200 kHz start at once. signoff starts the 500 kHz run only after every offset sample has started, so in this run it ended alone, several minutes after the others. Letting the rectifier configuration start all of its runs at once, so that the 500 kHz run starts with the others, ran out of the machine's 23 GB at once: each ngspice run takes about 400 MB while it reads the kit's models, and the kernel killed the whole-circuit runs.
 
 ## Repository
 
