@@ -28,16 +28,26 @@ gds:
 	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # Draw and check the drawn blocks, then picture them
-layout: gds
+layout: deps gds
 	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py $$cell || exit 1; done
 
-# Simulate the whole rectifier at typical
-typ: rtl gds
-	signoff sim $(CONFIG) rectifier --corner tt --at fin=200e3
+# Simulate the whole rectifier at typical, printing the bench's progress
+# signoff prints a bench's output only once it has finished, so the bench's
+# own log is followed while it runs.
+TYP := build/typ
+
+typ: deps rtl gds
+	@mkdir -p build
+	@rm -rf $(TYP)
+	@echo "signoff sim $(CONFIG) rectifier --corner tt --at fin=200e3 --out $(TYP)"
+	@signoff sim $(CONFIG) rectifier --corner tt --at fin=200e3 --out $(TYP) > $(TYP).log 2>&1 & pid=$$!; \
+	$(PYTHON) -m measure.follow $(TYP) $$pid; \
+	wait $$pid; status=$$?; \
+	echo "=== signoff sim"; cat $(TYP).log; exit $$status
 
 # Simulate every corner and the mismatch set
-corners: rtl gds
+corners: deps rtl gds
 	@for corner in $(CORNERS); do \
 	    echo "rectifier at $$corner"; \
 	    signoff sim $(CONFIG) rectifier --corner $$corner --at fin=200e3 || exit 1; \
@@ -48,7 +58,7 @@ corners: rtl gds
 	done
 
 # Record the body-diode drop at every corner
-bridge: gds
+bridge: deps gds
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) bridge --corner $$corner || exit 1; done
 
 logic:
@@ -56,28 +66,32 @@ logic:
 
 # Take the logic through the OpenROAD flow and its benches on the netlist
 .PHONY: flow
-flow:
+flow: deps
 	bash flow/run.sh build/flow
 
 # Run the whole circuit and fit the model at every corner, then tabulate
 .PHONY: model
-model: rtl gds
+model: deps rtl gds
 	signoff sim $(CONFIG) rectifier --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/model
 	$(PYTHON) -m model.table build/model/spec/rectifier doc/model.csv
 
-# Install the Python packages that the tests use
+# Install the Python packages that the benches, the model and the tests use
 deps:
-	$(PYTHON) -c "import scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || { \
+	    echo "installing the Python packages of requirements.txt from PyPI"; \
+	    $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt; }
 
 pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # Own tests, then signoff on every configuration side by side
-# Each configuration may start five runs more than the machine has cores,
-# so that the five whole-circuit runs start at once and the short runs fill
-# in. Every run at once ran out of memory, because each ngspice run takes
-# about 400 MB while it reads the kit's models.
-RUNS := $(shell echo $$(( $$(nproc) + 5 )))
+# The rectifier configuration runs a job a core, and each of its four
+# whole-circuit jobs runs its model decks beside it. The three small
+# configurations take one job each beside it. Every run at once ran out of
+# memory, because each ngspice run takes about 400 MB while it reads the kit's
+# models.
+RECTIFIER_JOBS := $(shell nproc)
+SMALL_JOBS := 1
 
 test: deps rtl gds pytest logic
 	@mkdir -p build/logs
@@ -85,8 +99,9 @@ test: deps rtl gds pytest logic
 	pids=""; \
 	for config in $$configs; do \
 	    name=$$(basename $$config .toml); \
-	    echo "signoff run $$config started, log in build/logs/$$name.log"; \
-	    signoff run -j $(RUNS) $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    jobs=$(SMALL_JOBS); [ $$name = rectifier ] && jobs=$(RECTIFIER_JOBS); \
+	    echo "signoff run -j $$jobs $$config started, log in build/logs/$$name.log"; \
+	    signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	failed=0; \
 	for pid in $$pids; do wait $$pid || failed=1; done; \
@@ -99,13 +114,13 @@ test: deps rtl gds pytest logic
 clean:
 	rm -rf build
 
-# Records: code sweep, passive bridge, trim search and datasheet
+# Records: code sweep, passive bridge, trim search, 500 kHz run and datasheet
 RECORDS := build/records
 SWEEP_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 RECORD_JOBS ?= 3
 
 .PHONY: cal-sweep
-cal-sweep:
+cal-sweep: deps
 	@test -f build/gds/comparator.gds || $(MAKE) gds
 	@mkdir -p $(RECORDS)
 	@status=0; \
@@ -116,13 +131,13 @@ cal-sweep:
 	exit $$status
 
 .PHONY: passive
-passive:
+passive: deps
 	@status=0; signoff sim $(CONFIG) passive --corner tt || status=$$?; \
 	$(PYTHON) -m measure.records passive --runs build/signoff/rectifier.sim.passive/spec/passive --out doc/passive.csv || exit 1; \
 	exit $$status
 
 .PHONY: trim
-trim:
+trim: deps
 	@test -f build/gds/comparator.gds || $(MAKE) gds
 	@mkdir -p $(RECORDS)
 	@status=0; \
@@ -131,6 +146,18 @@ trim:
 	$(PYTHON) -m measure.records trim --runs build/signoff/rectifier.sim.trim/spec/trim \
 	    --out doc/trim.csv --time $(RECORDS)/trim.time || exit 1; \
 	exit $$status
+
+# The whole rectifier at tt and 500 kHz on transistors, no model
+# signoff sim exits 1 here, because the rows that read the model have no value
+# off 200 kHz, so the record's own status decides.
+.PHONY: pce-500k
+pce-500k: deps rtl gds
+	@mkdir -p $(RECORDS)
+	@/usr/bin/time -f "%e %U %S" -o $(RECORDS)/pce_500k.time \
+	    signoff sim $(CONFIG) rectifier --corner tt --at fin=500e3 --out build/pce_500k \
+	    || echo "signoff sim exited 1: the rows that read the model have no value at 500 kHz"
+	$(PYTHON) -m measure.records pce_500k --runs build/pce_500k/spec/rectifier \
+	    --out doc/pce_500k.csv --time $(RECORDS)/pce_500k.time
 
 .PHONY: datasheet
 datasheet: deps

@@ -58,13 +58,18 @@ XBRIDGE ac1 ac2 bridge_out gate gate2 0 0 0 bridge
 .option klu trtol=1 reltol=3e-4
 
 .control
-save v(inp) v(out) v(gate) i(VDRIVER) v(xcomparator.high)
+* Runs stop at the event they measure. "delete all" clears the stop and also
+* the save list, so each stopped run is followed by a fresh save.
+set probes = ( v(inp) v(out) v(gate) i(VDRIVER) v(xcomparator.high) )
+save $probes
 
 * static turn-off trip at every code
 * Each run arms the latch with INP high, sets it with INP at -0.2 V and, once
-* the blanking has run out, ramps INP up at 50 mV/us. The ramp spans the trip
-* of a DAC whose LSB lies between 4 and 7.5 mV, and also the trip 8 LSB lower,
-* so that a DAC with its top bit stuck on still reports every code.
+* the blanking has run out, ramps INP up. The ramp spans the trip of a DAC
+* whose LSB lies between 4 and 7.5 mV, and also the trip 8 LSB lower, so that
+* a DAC with its top bit stuck on still reports every code. Below the previous
+* code's trip less 30 mV the ramp runs at 1 V/us, above it at 50 mV/us, and the
+* run stops once OUT has fallen.
 let code = 0
 while code < 16
   let bit0 = code - 2 * floor(code / 2)
@@ -85,12 +90,37 @@ while code < 16
     let bottom = bottom - 0.06
   end
   let top = 0.035 - 0.004 * code
-  let ramp_end = 0.802u + (top - bottom) / 50e3
-  alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.8u -0.2 0.802u $&bottom $&ramp_end $&top ]
-  tran 5n $&ramp_end 0 20n
+  let slow = bottom
+  if code > 0
+    let slow = previous - 0.03
+  end
+  if slow < bottom
+    let slow = bottom
+  end
+  let attempt = 0
+  while attempt < 2
+    let slow_from = 0.802u + (slow - bottom) / 1e6
+    let ramp_end = slow_from + (top - slow) / 50e3
+    if slow > bottom
+      alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.8u -0.2 0.802u $&bottom $&slow_from $&slow $&ramp_end $&top ]
+    else
+      alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.8u -0.2 0.802u $&bottom $&ramp_end $&top ]
+    end
+    stop when time > 0.8u when v(out) < $&gate_low
+    tran 5n $&ramp_end 0 20n
+    delete all
+    save $probes
+    let trip = 1
+    meas tran trip find v(inp) when v(out)=$&half fall=1 from=0.8u to=$&ramp_end
 
-  let trip = 1
-  meas tran trip find v(inp) when v(out)=$&half fall=1 from=0.8u to=$&ramp_end
+    * rerun at 50 mV/us from the bottom if the trip came within 15 mV of the fast part
+    if trip > slow + 0.015 | slow = bottom
+      break
+    end
+    echo "code $&code tripped at $&trip V, too close to the slow ramp's start at $&slow V: rerunning from $&bottom V"
+    let slow = bottom
+    let attempt = attempt + 1
+  end
   if trip < bottom | trip > top
     echo "error: the trip at code $&code is not inside its ramp"
     quit 1
@@ -100,6 +130,7 @@ while code < 16
   if code = 0
     set trip_zero = $&trip
   end
+  let previous = trip
   let code = code + 1
 end
 alter VB0 dc = 0
@@ -111,7 +142,10 @@ alter VB3 dc = 0
 let trip_time = 0.802u + ($trip_zero + 0.2) / 0.3e6
 set trip_time_value = $&trip_time
 alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u -0.2 0.8u -0.2 0.802u -0.2 1.802u 0.1 ]
+stop when time > 0.8u when v(gate) < $&gate_low
 tran 0.5n 1.802u 0 1n
+delete all
+save $probes
 let off_gate = -1
 meas tran off_gate when v(gate)=$&half fall=1 from=0.8u to=1.802u
 if off_gate < $trip_time_value
@@ -125,7 +159,10 @@ echo "delay_off_ns = $&delay_off"
 * A DAC unit group stuck in the input branch moves this trip as well, so the
 * ramp reaches 150 mV below zero.
 alter @VINPUT[pwl] = [ 0 $&high 0.5u $&high 0.52u 0.05 0.6u 0.05 2.6u -0.15 ]
+stop when time > 0.6u when v(out) > $&gate_high
 tran 5n 2.6u 0 20n
+delete all
+save $probes
 let trip_on = 1
 meas tran trip_on find v(inp) when v(out)=$&half rise=1 from=0.6u to=2.6u
 if trip_on < -0.149 | trip_on > 0.049
@@ -138,7 +175,10 @@ set trip_on_value = $&trip_on
 
 * arm level, INP rising from its source to VOUT after the reset
 alter @VINPUT[pwl] = [ 0 0 0.5u 0 4.5u $&high ]
+stop when time > 0.5u when v(xcomparator.high) > $&gate_high
 tran 5n 4.5u 0 20n
+delete all
+save $probes
 let arm = -1
 meas tran arm find v(inp) when v(xcomparator.high)=$&half rise=1 from=0.5u to=4.5u
 if arm < 0

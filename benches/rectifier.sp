@@ -6,9 +6,9 @@ rectifier whole circuit from coil on
 
 * run length
 * Both sides freeze by about cycle 15 at 200 kHz and cycle 19 at 500 kHz,
-* before the last ten cycles that the figures measure. A side that freezes
+* before the last five cycles that the figures measure. A side that freezes
 * later fails the run.
-.param cycles = {fin < 300e3 ? 30 : 32}
+.param cycles = {fin < 300e3 ? 22 : 32}
 .csparam tstop = {cycles / fin}
 
 * coil, parallel tank with wL = 40 ohm and Q = 20
@@ -45,12 +45,15 @@ RREF REFS REF 10k
 XDUT AC1 AC2 VOUT S1 S2 0 IBIAS REF VDD
 + C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L rectifier
 
-* logic inputs through kit buffers
-XRQ Q1_L 0 0 VDD VDD Q1_B sky130_fd_sc_hd__buf_2
-XRPG PG_L 0 0 VDD VDD PG_B sky130_fd_sc_hd__buf_2
-XRL1 LATE1_L 0 0 VDD VDD LATE1_B sky130_fd_sc_hd__buf_2
-XRL2 LATE2_L 0 0 VDD VDD LATE2_B sky130_fd_sc_hd__buf_2
-ASAMPLE [Q1_B PG_B LATE1_B LATE2_B] [CLK RSTN L1 L2] tologic
+* logic input pins
+* Each input drives one cell of the routed logic, so it is loaded by that
+* cell's typical Liberty pin capacitance: clk a clkbuf_8, the others a
+* clkdlybuf4s15_1.
+CQ1 Q1_L 0 3.917f
+CPG PG_L 0 2.199f
+CL1 LATE1_L 0 2.199f
+CL2 LATE2_L 0 2.199f
+ASAMPLE [Q1_L PG_L LATE1_L LATE2_L] [CLK RSTN L1 L2] tologic
 .model tologic adc_bridge in_low = {vdd / 2} in_high = {vdd / 2}
 
 * calibration logic

@@ -5,9 +5,10 @@ turn-off delay at code zero
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * run length
-* VOUT starts at 0.91 of the peak, its level at the slow corners, so that
-* the last four turn-offs of each side of the 9 cycles are close to settled.
-.param cycles = 9
+* VOUT starts at 0.91 of the peak, near its level at the slow corners, and
+* the tank at its steady state, so that the last three turn-offs of each side
+* of the 5 cycles are close to settled.
+.param cycles = 5
 .param vstart = {0.91 * vpeak}
 .csparam tstop = {cycles / fin}
 
@@ -24,6 +25,16 @@ RTANK T1 T2 800
 RFLOAT T2 0 1G
 VM1 T1 AC1 0
 VM2 T2 AC2 0
+
+* tank at its steady state
+* At the EMF's zero crossing CTANK is at 0 V and LTANK carries its negative
+* peak, the tank amplitude over wL. The amplitude is the peak less the drop in
+* RSERIES of the bridge current's fundamental, twice the load current.
+* An operating point cannot hold an inductor current and uic would raise
+* power-good at once, so ITANK drives that current through LTANK for the
+* operating point and is released within 1 ns.
+.param itank = {-(vpeak - 4 * vstart / 225) / 40}
+ITANK T2 T1 PWL(0 {itank} 1n 0)
 
 * off-chip load, precharged
 CLOAD VOUT 0 1u

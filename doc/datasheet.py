@@ -17,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import raw  # noqa: E402
-from measure.rectifier_figures import code_of  # noqa: E402
+from measure.rectifier_figures import CYCLES_LINE, CYCLES_MEASURED, code_of  # noqa: E402
 
 GENERATOR = "doc/datasheet.py (make datasheet)"
 RUN_FOLDER = os.path.join(ROOT, "build", "signoff", "rectifier")
@@ -185,7 +185,7 @@ def save_figure(plt, figure, path, title, source):
     print(f"wrote {path}", flush=True)
 
 
-def figure_frequency(path, model, points, run_name, model_name, drawn):
+def figure_frequency(path, model, points, run_name, model_name, drawn, record_points=(), record_name="", rule_500k=None):
     plt, figure, axes = new_figure()
     axis = axes[0][0]
     if model:
@@ -200,12 +200,19 @@ def figure_frequency(path, model, points, run_name, model_name, drawn):
         found = [(fin, value) for where_corner, fin, value in points if where_corner == corner]
         if found:
             axis.plot(*zip(*found), marker="o", linestyle="none", color=CORNER_COLOURS[corner], label=f"transistors {corner}")
+    for corner, fin, value in record_points:
+        axis.plot([fin], [value], marker="s", linestyle="none", color=CORNER_COLOURS.get(corner, "0.2"),
+                  label=f"transistors {corner}, record")
+    if rule_500k is not None:
+        axis.plot([500.0], [rule_500k], marker="x", linestyle="none", color="tab:blue", label="model tt, calibration's codes")
     axis.set_xlabel("input frequency (kHz)")
     axis.set_ylabel("PCE (%)")
     axis.set_title("PCE against input frequency")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     source = f"lines: model, {model_name if model else 'missing'}; points: transistors, {extracted_text(drawn)}, {run_name}"
+    if record_points:
+        source += f"; squares: {record_name}"
     save_figure(plt, figure, path, "PCE against input frequency", source)
 
 
@@ -332,6 +339,8 @@ def view_of(spec, drawn):
     bench = spec["figure"].split(".")[0]
     if spec["figure"] in ("rectifier.code_error", "rectifier.pce_error_pts"):
         return "model against transistors"
+    if spec["figure"].startswith("rectifier.model_"):
+        return f"model, fitted to block decks with the {names_of(drawn)} extracted" if drawn else "model"
     if bench == "logic":
         return "RTL"
     if bench == "flow":
@@ -349,6 +358,14 @@ def frequency_of(row, spec, corners):
     return float(corners[corner]["params"]["fin"]) / 1e3 if corner in corners else None
 
 
+def run_cycles():
+    """The whole-circuit run's length at 200 kHz, from its deck's run-length line."""
+    match = re.search(r"\?\s*(\d+)\s*:", CYCLES_LINE)
+    if not match:
+        raise DatasheetError(f"no 200 kHz run length in '{CYCLES_LINE}'")
+    return int(match.group(1))
+
+
 def pick(values, name, corner="tt"):
     found = [row for row in values if row["row"] == name and row["where"].split()[0] == corner]
     return found[0]["value"] if found else None
@@ -361,6 +378,7 @@ def main(argv=None):
     parser.add_argument("--cal-sweep", default=os.path.join(ROOT, "doc", "cal_sweep.csv"))
     parser.add_argument("--trim", default=os.path.join(ROOT, "doc", "trim.csv"))
     parser.add_argument("--passive", default=os.path.join(ROOT, "doc", "passive.csv"))
+    parser.add_argument("--pce-500k", default=os.path.join(ROOT, "doc", "pce_500k.csv"))
     parser.add_argument("--startup", help="the tt run's rectifier.raw, by default from the last signoff run")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--run", help="the name of the signoff run behind values.csv, by default its time")
@@ -397,6 +415,8 @@ def write(arguments):
     trim_columns = ["untrimmed_mv", "trim_code", "residual_mv", "residual_lsb", "lsb_mv"]
     trim_record = read_numbers(arguments.trim, ["corner", "sample", "status"], trim_columns)
     passive_record = read_numbers(arguments.passive, ["corner", "status"], ["pce_pct", "vce_pct", "iout_ma", "diode_ns"])
+    record_500k = read_numbers(arguments.pce_500k, ["corner", "fin_khz", "status"],
+                               ["pce_pct", "vce_pct", "reverse_pct", "stored_share_pct", "freeze_cycles", "code1", "code2"])
     startup_path = arguments.startup or startup_raw(RUN_FOLDER)
     startup = None
     if startup_path and os.path.exists(startup_path):
@@ -413,7 +433,13 @@ def write(arguments):
     for row in values:
         if specs[row["row"]]["figure"] == "rectifier.pce_pct":
             points.append((row["where"].split()[0], frequency_of(row, specs[row["row"]], corners), row["value"]))
-    figure_frequency(pictures["pce_frequency"], model, points, run_name, run_label(model_record[0]) if model_record else "", drawn)
+    record_points = [(row["corner"], float(row["fin_khz"]), row["pce_pct"]) for row in (record_500k[1] if record_500k else [])
+                     if row["status"] == "ok"]
+    rule_500k = pick(values, "pce_500k")
+    figure_frequency(pictures["pce_frequency"], model, points, run_name, run_label(model_record[0]) if model_record else "", drawn,
+                     record_points, run_label(record_500k[0][0]) if record_500k else "", rule_500k)
+    if record_500k is None:
+        missing.append("The transistor point at 500 kHz is not drawn, because doc/pce_500k.csv is missing (make pce-500k).")
     if model is None:
         missing.append("The model curves of the PCE figure and of the code figure are not drawn, because doc/model.csv is missing (make model).")
     if sweep_record or model:
@@ -484,7 +510,8 @@ def write(arguments):
     text += ["## Electrical characteristics", ""]
     text.append(
         f"Every figure of the last sign-off run ({run_name}, {os.path.relpath(arguments.values, ROOT)}) is listed by row and corner. "
-        "The whole-circuit figures come from the last 10 of 30 cycles from coil on at VOUT = 0 with the logic co-simulated. "
+        f"The whole-circuit figures come from the last {CYCLES_MEASURED} of {run_cycles()} cycles from coil on at VOUT = 0 with the "
+        "logic co-simulated. "
         + (f"The {names_of(drawn)} are simulated as the netlists extracted from their layouts and every other block as its schematic, "
            "although signoff's netlist column names all of them schematic. " if drawn else "")
         + "Mismatch rows come from 30 fixed-seed samples at each corner they name.")
@@ -512,9 +539,33 @@ def write(arguments):
     if absent:
         text += [f"These rows of the specification have no value in that run: {', '.join(absent)}.", ""]
     text += [f"![PCE against frequency]({os.path.basename(pictures['pce_frequency'])})", ""]
-    text.append("The lines come from the model (make model) and the points from the transistor runs of the sign-off."
+    text.append("The lines come from the model (make model) and the points at 200 kHz from the transistor runs of the sign-off."
                 + ("" if model else " The model record is missing, so only the transistor points are drawn."))
     text.append("")
+
+    # 500 kHz
+    text += ["## 500 kHz", ""]
+    codes_500k = [row["value"] for row in values if row["row"] == "pce_500k"]
+    text.append(
+        "The pce_500k row reads the model at 500 kHz, fitted to the block decks of the tt run at 200 kHz, at the codes where "
+        "the calibration's rule freezes: each side steps up from code 0 while its switch node still lies above 0 V as its gate "
+        "falls through 1 V, the detector's sample instant. The transistor run at 500 kHz is a record (make pce-500k).")
+    text.append("")
+    rows = []
+    if rule_500k is not None:
+        rows.append(["model at the calibration's codes", fmt(rule_500k, 5), "", "", run_name])
+    if record_500k:
+        comments, rows_500k = record_500k
+        for row in rows_500k:
+            if row["status"] == "ok":
+                rows.append(["transistors, calibrated by the logic", fmt(row["pce_pct"], 5), f"{row['code1']:.0f}, {row['code2']:.0f}",
+                             fmt(row["freeze_cycles"], 3), source_of(comments[0])])
+            else:
+                rows.append(["transistors, calibrated by the logic", "failed", "", "", row.get("reason", "")])
+    if rows:
+        text += [table(["PCE at tt, 500 kHz", "PCE (%)", "Frozen codes", "Cycles to frozen, later side", "Source"], rows), ""]
+    if not codes_500k:
+        missing.append("The pce_500k row has no value in that run.")
 
     # start-up
     text += ["## Start-up", ""]

@@ -37,7 +37,7 @@ A transient with a 2 ns print step took about 18 CPU-minutes for 50 cycles, beca
 
 Planted DAC fault that the margin row could not see
 ---------------------------------------------------
-A DAC whose MSB never enters the input branch keeps 7 units of range, and the margin row normalises by the measured range, so it fails only where the nominal margin lies below 8.9 LSB. This comparator has 10.8 to 11.7 LSB at its worst samples, so that slip would pass. The planted fault instead ties the gates of the MSB steering switches to VSS, the slip of wiring a PMOS switch's gate to the wrong rail: the eight MSB units then stay in the input branch at every code, the range still shrinks to 7 units and the code-0 trip moves by about 8 LSB. The offset bench's code-0 ramp runs from -120 mV to +30 mV so that the faulted trip is found and reported as a failing margin instead of voiding the run.
+A DAC whose MSB never enters the input branch keeps 7 units of range, and the margin row normalises by the measured range, so it fails only where the nominal margin lies below 8.9 LSB. This comparator has 10.8 to 11.7 LSB at its worst samples, so that slip would pass. The planted fault instead ties the gates of the MSB steering switches to VSS, the slip of wiring a PMOS switch's gate to the wrong rail: the eight MSB units then stay in the input branch at every code, the range still shrinks to 7 units and the code-0 trip moves by about 8 LSB. The offset bench's code-0 ramp runs from -200 mV to +100 mV at 0.8 V/us so that the faulted trip is found and reported as a failing margin instead of voiding the run.
 
 Lone and doubled gate pulses under trapezoidal integration
 ----------------------------------------------------------
@@ -295,3 +295,151 @@ Some of the plan's first-cut budgets proved wrong once the blocks were simulated
      - rectifier bench
 
 The NMOS switch is 4% over its resistance budget and dc_output is still met (20.43 mA). Because the drawn comparator's turn-off delay is still well below the plan's 38 ns, the uncalibrated reverse charge is far below the plan's 2.2%, and the calibration freezes at code 0 to 2.
+
+Whole-circuit run of 22 cycles
+------------------------------
+The whole-circuit deck ran 30 cycles at 200 kHz and measured the last 10. Both sides freeze by cycle 14.7 at every corner, so the deck now runs 22 cycles and measures the last 5, which still open after the latest freeze, and a side that freezes after the window opens still fails the run. At the same time the four kit buffers on the logic's inputs (Q1, PG, LATE1 and LATE2) were replaced by the typical Liberty pin capacitance of the first cell that each input drives in the routed logic (clk drives a clkbuf_8 at 3.917 fF, rst_n, late1 and late2 each a clkdlybuf4s15_1 at 2.199 fF). Their switching reaches no figure, because the adc_bridge behind them reads only a threshold. The eight code buffers drive the level shifters and stay as transistors.
+
+Each change was read from the raw files of one run a corner, with the comparator, driver and detector extracted: the deck as it stood (30 cycles, its last 10, and the same run cut at cycle 22, its last 5), and the new deck of 22 cycles. Every whole cycle from power-good on had exactly one gate pulse on each side in all three readings at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and reading
+     - PCE (%)
+     - VCE (%)
+     - Reverse charge (%)
+     - Codes
+     - Freeze, after power-good (cycles)
+     - Shortest pulse (ns)
+   * - tt, 30 cycles, last 10
+     - 95.4147
+     - 91.9491
+     - 0.0061
+     - 1, 1
+     - 10.88, 10.88
+     - 598.4
+   * - tt, 22 cycles, last 5, pin capacitance
+     - 95.4144
+     - 91.9329
+     - 0.0062
+     - 1, 1
+     - 10.88, 10.88
+     - 598.4
+   * - ss_cold, 30 cycles, last 10
+     - 95.5338
+     - 92.1369
+     - 0
+     - 2, 2
+     - 11.91, 11.91
+     - 579.1
+   * - ss_cold, 22 cycles, last 5, pin capacitance
+     - 95.5344
+     - 92.1185
+     - 0
+     - 2, 2
+     - 11.91, 11.91
+     - 579.1
+   * - ss_hot, 30 cycles, last 10
+     - 94.4555
+     - 91.1969
+     - 0
+     - 2, 2
+     - 12.26, 12.26
+     - 618.7
+   * - ss_hot, 22 cycles, last 5, pin capacitance
+     - 94.4522
+     - 91.1621
+     - 0
+     - 2, 2
+     - 12.26, 12.26
+     - 619.0
+   * - ff_cold, 30 cycles, last 10
+     - 96.0031
+     - 92.3947
+     - 0.0790
+     - 1, 0
+     - 11.35, 10.35
+     - 574.6
+   * - ff_cold, 22 cycles, last 5, pin capacitance
+     - 96.0034
+     - 92.3860
+     - 0.0784
+     - 1, 0
+     - 11.35, 10.35
+     - 575.3
+
+Cut at cycle 22, the old deck's run gave the same codes and freeze as the new deck and PCE, VCE and reverse charge within 0.0005 points of it, and every gate edge lay within 0.07 ns of it, so the pin capacitance in place of the buffers moved nothing that the figures read. PCE moved by at most 0.004 points and VCE by at most 0.035 points (ss_hot) with the shorter window, because VOUT still rises by a few millivolts a cycle. The new deck took 527 to 646 s of CPU at the four corners, paired with the 30-cycle runs on a loaded machine. The runs were made with `signoff sim signoff/rectifier.toml rectifier --corner tt,ss_cold,ss_hot,ff_cold --at fin=200e3` on the deck as it stood, and the new deck was run in ngspice on the header and netlist of those runs.
+
+Solver settings under a tolerance
+---------------------------------
+The solver settings were tried again against the converged reference, the new 22-cycle deck at a 2.5 ns step cap, under a tolerance: PCE and VCE within 0.05 points, reverse charge within 0.01 points, the same codes, and the same pulses in every cycle with every gate edge within 2 ns. The deck as it stands meets it at tt, 0.041 points of PCE and 0.003 points of VCE from the reference, with every edge within 0.09 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU at tt against the deck as it stands
+     - Against the reference at tt
+     - Result
+   * - bypass=1
+     - 488 s against 587 s (441 to 532 s against 527 to 646 s at the four corners)
+     - PCE, VCE, reverse charge, codes and freeze as the deck as it stands, every edge within 0.13 ns but one: the first pulse after power-good, at cycle 1.86, rose 2.33 ns earlier
+     - not taken, because one edge lies outside the 2 ns
+   * - bypass=1 and a 20 ns step cap
+     - 397 s
+     - PCE 0.148 points low, VCE 0.011 points low
+     - not taken, PCE outside the 0.05 points
+
+The pulse that bypass moves is the one released by the comparators' start-up hold as power-good rises, the only edge that follows a slow ramp of the hold's own node. At ss_cold, ss_hot and ff_cold bypass moved every edge by at most 1.9 ns against the deck as it stands, so tt is the corner where it moved the figures most. The whole-circuit deck keeps gear integration, trtol=1 and its 10 ns cap. Each variant was run in ngspice on the header and netlist of the runs above, on the same machine, several at a time.
+
+Calibration's rule in the model
+-------------------------------
+The 500 kHz figure was the model's PCE at its own highest-PCE code (3 at tt), while the transistor run froze both sides at code 4, so a calibration that went wrong at 500 kHz could not show in it. The model now applies the logic's rule: each side steps up from code 0 while its switch node still lies above 0 V as its gate falls through 1 V, the detector's sample instant, and freezes at its first clean sample. The rectifier bench prints the codes and the PCE there at 500 kHz (model_code_500k, model_pce_500k_pct) and the codes at 200 kHz (model_rule_code), all from the block decks of its own corner. On the typical block figures of the test cases the rule freezes at code 2 at 200 kHz, where the node lies 7.7 mV below 0 V at the sample and 4.6 mV above it at code 1, and at code 4 at 500 kHz, where the transistor run froze. The model's detector has no offset, so at 200 kHz it keeps stepping through a reverse share of 0.02% that the transistor detector does not resolve, and freezes one code above the transistor run's code 1.
+
+Turn-off bench waiting on the tank inductor
+-------------------------------------------
+The 9-cycle turnoff bench started the tank at rest at the EMF's zero crossing, where LTANK should carry its negative peak. The missing 110 mA decayed through RSERIES and the bridge by a factor of 0.77 a cycle, a time constant of 3.8 cycles, and 12.9 mA of it was left after 9 cycles. That current moved the two sides' conduction in opposite directions, and their last turn-off delays still differed by 0.11 ns at both slow corners. The bench now starts CTANK at 0 V and LTANK at -(vpeak - 4 vstart/225)/40, the tank amplitude over wL, where vstart is the VOUT start of 0.91 of the peak. The bridge's current pulses have a fundamental of twice the load current, and its drop in RSERIES lowers the amplitude below the peak. An operating point cannot hold an inductor current, and uic starts every node at 0 V, which raised power-good within 4 ns instead of after the reference's 1 us hold. A current source therefore drives the current through LTANK for the operating point and is released within 1 ns. The run starts at -110.68 mA and 0 V across the tank, the inductor's offset stays at or below 2.7 mA, and the two sides' delays agree within 0.02 ns from the third cycle on.
+
+The run is now 5 cycles, and the figures take the last three turn-offs of each side, so that a single glitch stands out against the other two. The worse side's delay moved from 20.35 to 20.33 ns at ss_cold and from 27.37 to 27.30 ns at ss_hot, and each of the last three turn-offs of each side lies within 0.19 ns of its counterpart in the 9-cycle run (`signoff sim signoff/rectifier.toml turnoff --corner ss_cold` and `--corner ss_hot`, both decks). Every conduction half-cycle that starts after power-good has exactly one gate pulse, of 623 to 698 ns. The delays still fall by about 0.1 ns from the third cycle to the ninth while VOUT recovers. VOUT first drops by 17 mV at ss_cold and 35 mV at ss_hot and then settles with a time constant of 2.3 to 2.7 cycles, towards about 4.145 V at ss_cold and 4.10 V at ss_hot. Four cycles also met the comparison, but only with two turn-offs a side. Run side by side with ngspice on the decks that `signoff sim` wrote, the 5 cycles took 169 s of CPU at ss_cold and 136 s at ss_hot, against 273 s and 204 s for the 9 cycles.
+
+Comparator deck time spent before the ramps
+-------------------------------------------
+At tt the model's comparator deck took 120 s of CPU, three quarters of it in the sixteen turn-off trip runs, at about 1250 time points a code. Each run spent about 700 of them before its ramp began, on the bias start-up, the ready delay and the latch's set, and about 350 after the trip, on the gate's fall and the rest of the ramp. Starting the ramp 100 ns sooner, arming 50 ns sooner, slowing the set edge to 100 ns or slowing the enable edge to 20 ns changed a run by under 2% of its points, so the settle intervals are unchanged. Every trip run now stops once OUT has fallen. It ramps at 1 V/us up to 30 mV below the previous code's trip and at 50 mV/us from there, and a trip that comes within 15 mV of the change of slope is measured again at 50 mV/us from the bottom of the ramp. Both ends of each ramp are unchanged. The turn-off delay, turn-on trip and arm runs also stop at the event they measure. The edge run keeps its 1.8 us length because i(VDRIVER) alternates by about 10 uA from one 1 ns step to the next. Ending that run at 1.0 us would move qgate_nc from 0.0305288 to 0.0305359 nC at tt.
+
+The deck now takes 20278 time points at tt instead of 26583. In two pairs of runs, each pair with the old and new decks run together, it took 90 and 94 s of CPU against 120 and 119 s (`signoff sim signoff/rectifier.toml model_fit --corner tt -j 1`). Every trip lies within 0.0013 mV of the old deck at tt, 0.0019 mV at ss_hot and 0.0005 mV at ff_cold, and every other figure is unchanged at all three corners. The model's PCE at every code at 200 kHz is unchanged to four decimals (`python3 -m model.sweep` on the figures of both decks). With the planted MSB slip (tests/faults/dac_msb_gate.patch) the fit still fails as not monotonic, with code 7 at -81.11 mV and code 8 at -45.06 mV.
+
+Offset bench on fast ramps with the detector's clock pin as its load
+--------------------------------------------------------------------
+The offset bench now loads the comparator's output with a capacitor in place of the extracted detector, and it takes the LSB from two 0.8 V/us ramps in one transient in place of two 50 mV/us ramps. The capacitor stands for the detector's clock pin. Its clock inverter and the 13.8 fF of extracted wiring on CLK take 76.6 fC over a full fall from VOUT at ss_cold, which is 20 fF (15.7 fF over the first half of the fall). With 20 fF in place of the detector, every trip of the 30 samples at ss_cold moved by under 0.003 mV, and veff0 fell by 0.08 mV on every sample. At ss_hot veff0 fell by 0.06 mV and at ff_cold by 0.13 mV. That shift is not the capacitance: on the sample without mismatch at ss_cold, 10, 20 and 30 fF give 16.04, 16.07 and 16.09 mV against 16.15 mV with the detector, and the gate falls 12 ps later without it. The difference comes from the detector's input pair, which kicks the switch node through the bench source's 0.5 ohm when its tail turns on after the trip, and veff0 reads that node at the gate's fall.
+
+The code-15 ramp now runs from -200 mV to 0 V and the code-0 ramp from -200 mV to 100 mV, and veff0 is read on the code-0 ramp as before. The comparator's delay puts every trip 13.9 to 15.4 mV further up the fast ramp, a little more at code 15 than at code 0. As a result the LSB reads low by 0.47 to 0.75% at ss_cold, 0.66 to 0.74% at ss_hot and 1.08 to 1.26% at ff_cold. The margin moves by at most 0.03 LSB at any corner, and the worst sample at ss_cold goes from 9.049 to 9.036 LSB. With the MSB switch gates tied to VSS (the dac_msb_gate patch on the comparator's schematic), both benches fail the margin on the same 20 of the 30 samples at ss_cold. Every faulted trip stays inside its ramp, with code 0 at -36.5 to -19.6 mV on the fast ramp. The figures come from `signoff sim signoff/rectifier.toml offset --corner C --samples 30 -j 1` on both decks, with the two decks run side by side on one machine at every corner but ff_cold, whose two runs each shared the machine with another offset run. The CPU is user time for the whole command divided by the samples. A single run without mismatch at tt (`--samples 0`) took 14.5 s before and 7.5 s after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU a sample, before
+     - after
+     - Lowest margin, before
+     - after
+   * - ss_cold
+     - 16.9 s
+     - 8.2 s
+     - 9.049 LSB
+     - 9.036 LSB
+   * - ss_hot
+     - 14.0 s
+     - 7.0 s
+     - 10.178 LSB
+     - 10.154 LSB
+   * - ff_cold
+     - 17.8 s
+     - 5.7 s
+     - 9.835 LSB
+     - 9.807 LSB
+   * - tt, 30 samples
+     - 21.2 s
+     - 9.4 s
+     - 9.977 LSB
+     - 9.947 LSB

@@ -127,3 +127,43 @@ The landed sign-off and the plan for its budget, the drawn control and the regul
      - medium
      - reg_stability covers every loop, the current limit measured in limit with VREG on 33 ohm.
      - not built: the reg_stability row and its loop-gain bench stand in signoff/pending
+
+Review of the second budget step
+--------------------------------
+
+The landing with the driver and detector drawn was read again with its raw files, and the plan's second budget step was reviewed against the specification, the locked limits, the README's ledger and that run. Each finding below came with its failing case, and its fix stands in the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Priced from the ledger on the slower machine, 22 cycles, the 500 kHz run, the input buffers, the comparator deck and the offset bench's detector save about 85 of the 134 CPU-minutes to be saved, so CI would land near 190.
+     - high
+     - Every cut is priced in the README's ledger before it is built, and the rest is named: the offset bench's LSB from fast ramps, the turnoff bench's tank started at its steady state, and the solver settings judged under a tolerance.
+     - the README's ledger, from the CPU times of the CI run; the design notes "Offset bench on fast ramps with the detector's clock pin as its load", "Turn-off bench waiting on the tank inductor" and "Solver settings under a tolerance"
+   * - D2
+     - VREG reaches its band about 22 cycles after power-good, so a regulated bench held to 22 cycles would measure VREG out of band, and its locked description named 10 cycles.
+     - high
+     - The regulated bench is exempt from the 22 cycles and measures the last 5 cycles once VREG is in band. The locked row says so and stands early in the locked file.
+     - not built: the reg_output row and the regulated bench stand in signoff/pending
+   * - D3
+     - signoff counts jobs, and a rectifier job ran four ngspice processes for its first few minutes, so no -j could keep the runs in flight near the core count.
+     - medium
+     - The model's three block decks run one after another on one worker beside the whole-circuit run, so a rectifier job is two processes. make test runs signoff/rectifier.toml at one job a core and each small configuration at one job, and .ci/run prints the highest memory in use.
+     - make test and .ci/run; the wall-time ledger in the README, with the faults phase on its own line
+   * - D4
+     - Eight of the twelve kit buffers of the whole-circuit bench drive the level shifters from the logic's codes, so replacing them would leave the shifters driven by an XSPICE bridge with 1 ns ideal edges.
+     - medium
+     - Only the four input-side buffers (Q1, PG, LATE1 and LATE2) became the typical Liberty pin capacitance of the first cell that each drives in the routed logic. The code buffers stay as transistors.
+     - the design note "Whole-circuit run of 22 cycles", with every corner's figures and pulses before and after
+   * - D5
+     - model_pce_500k_pct was the model's PCE at its own best code (3 at tt), while the transistors froze at code 4, so a calibration that went wrong at 500 kHz could never show in the stretch row.
+     - medium
+     - The model applies the calibration's rule, stepping each side from code 0 while its switch node lies above 0 V as its gate falls through 1 V, and the rectifier bench prints the PCE and the codes there at 500 kHz from the tt run's block decks. The transistor run at 500 kHz is a record (make pce-500k).
+     - pce_500k row at tt (rectifier bench); own tests of the rule with unequal sides in both orders, a side with no turn-off, and a detector late at every code; doc/pce_500k.csv

@@ -3,17 +3,22 @@
 import os
 import re
 import subprocess
+import threading
 
 from measure.waveform import MeasureError
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
-set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+# ngspice's progress lines go to stderr while its echoes wait in stdout's buffer,
+# so they are kept out of every log whose figures are read.
+QUIET = "set norefvalue\n"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+REFERENCE = re.compile(rb"Reference value\s*:\s*(\S+)")
+POLL_S = 2.0
 
 
 def assemble(deck_path, header, netlist, cells, root, replace=()):
@@ -62,11 +67,49 @@ def figures(log, names):
     return found
 
 
-def simulate(name, deck, folder, names):
-    """Run one deck in its own folder and read the named figures from its log."""
+def last_reference(log_path):
+    """The last simulated time that ngspice reported in its log, or None."""
+    with open(log_path, "rb") as handle:
+        handle.seek(max(0, os.path.getsize(log_path) - 4096))
+        found = REFERENCE.findall(handle.read())
+    for value in reversed(found):
+        try:
+            return float(value)
+        except ValueError:
+            continue
+    return None
+
+
+def process_cpu(pid):
+    """CPU seconds of a running process, from /proc, or 0 where it cannot be read."""
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return 0.0
+
+
+def follow(process, log_path, progress, finished):
+    """Print a progress line each time the run passes another interval of simulated time."""
+    report, interval = progress
+    shown = 0
+    while not finished.wait(POLL_S):
+        simulated = last_reference(log_path)
+        if simulated is None or int(simulated / interval) <= shown:
+            continue
+        shown = int(simulated / interval)
+        print(report(simulated, process_cpu(process.pid)), flush=True)
+
+
+def simulate(name, deck, folder, names, progress=None):
+    """Run one deck in its own folder and read the named figures from its log.
+
+    progress, a (report, interval) pair, prints report(simulated time, CPU seconds) each time
+    the run passes another interval of simulated time."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+        handle.write(SPICEINIT if progress else SPICEINIT + QUIET)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -74,7 +117,15 @@ def simulate(name, deck, folder, names):
     print(f"running {name} in {folder}", flush=True)
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        finished = threading.Event()
+        watcher = None
+        if progress:
+            watcher = threading.Thread(target=follow, args=(process, log_path, progress, finished), daemon=True)
+            watcher.start()
         _, status, usage = os.wait4(process.pid, 0)
+        finished.set()
+        if watcher:
+            watcher.join()
     process.returncode = os.waitstatus_to_exitcode(status)
     print(f"{name} took {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
     with open(log_path) as handle:

@@ -9,10 +9,9 @@ from measure.waveform import MeasureError
 from model.command import block_figures, cpu_seconds, deck, environment, write_figures, write_record
 from model.fit import ModelError, fit
 from model.steady import solve
-from model.sweep import SWEEP_FIN_HZ, best_of, code_sweep, record
+from model.sweep import SWEEP_FIN_HZ, best_of, calibrate, record
 
-# The whole-circuit run and the three block decks of the model
-WORKERS = 4
+RECORD_FIN_HZ = 500e3
 
 
 def whole_circuit():
@@ -23,9 +22,16 @@ def whole_circuit():
     return deck("rectifier", replace=[(rectifier_figures.CYCLES_LINE, f".param cycles = {int(float(cycles))}")])
 
 
-def model_side(folder, corner, fin, pool):
-    """Fit the model to its block decks, run beside the whole circuit, and sweep it."""
-    found = block_figures(folder, pool)
+def cycle_progress(fin):
+    """A progress line for each input cycle that the whole-circuit run completes."""
+    def report(simulated_s, cpu_s):
+        return f"rectifier: cycle {int(simulated_s * fin)} done, {cpu_s:.0f} s CPU"
+    return report, 1 / fin
+
+
+def model_side(folder, corner, fin):
+    """Fit the model to its block decks, run one after another beside the whole circuit, and sweep it."""
+    found = block_figures(folder)
     write_figures(os.path.join(folder, "figures.txt"), found)
     print(f"block figures in {os.path.join(folder, 'figures.txt')}", flush=True)
     parameters = fit(found)
@@ -35,11 +41,16 @@ def model_side(folder, corner, fin, pool):
     print(f"model at {corner}", flush=True)
     rows = record(parameters, progress=lambda line: print(line, flush=True))
     sweep = {row["code1"]: row["pce_pct"] for row in rows if row["kind"] == "code"}
+
+    # the calibration's rule at this frequency and at 500 kHz
+    rules = {}
+    for frequency in (fin, RECORD_FIN_HZ):
+        rules[frequency] = calibrate(parameters, frequency, progress=lambda line: print(line, flush=True))
     print(f"model done, {cpu_seconds():.0f} s CPU in this bench so far", flush=True)
-    return parameters, rows, sweep
+    return parameters, rows, sweep, rules
 
 
-def compare(parameters, rows, sweep, measured, fin, folder, corner):
+def compare(parameters, rows, sweep, rules, measured, fin, folder, corner):
     """Model figures against this run's frozen codes and PCE."""
     codes = [int(value) for name, value in measured if name == "final_code"]
     pce = next(value for name, value in measured if name == "pce_pct")
@@ -52,15 +63,23 @@ def compare(parameters, rows, sweep, measured, fin, folder, corner):
                  "reverse_pct": at_frozen.reverse_pct, "diode_ns": at_frozen.diode_ns})
     rows.append({"kind": "transistor", "fin_khz": fin / 1e3, "code1": codes[0], "code2": codes[1],
                  "pce_pct": pce, "vce_pct": vce, "reverse_pct": "", "diode_ns": ""})
+    for frequency, (rule_codes, at_rule) in sorted(rules.items()):
+        rows.append({"kind": "rule", "fin_khz": frequency / 1e3, "code1": rule_codes[0], "code2": rule_codes[1],
+                     "pce_pct": at_rule.pce_pct, "vce_pct": at_rule.vce_pct, "reverse_pct": at_rule.reverse_pct,
+                     "diode_ns": at_rule.diode_ns})
     write_record(os.path.join(folder, "model.csv"), corner, rows)
 
     figures = [("code_error", error), ("pce_error_pts", abs(at_frozen.pce_pct - pce)),
                ("model_pce_pct", at_frozen.pce_pct), ("model_reverse_pct", at_frozen.reverse_pct),
                ("model_diode_ns", at_frozen.diode_ns), ("pce_lost_pts", max(sweep.values()) - at_frozen.pce_pct)]
     figures += [("best_code", code) for code in sorted(best)]
+    figures += [("model_rule_code", code) for code in rules[fin][0]]
+    codes_500k, at_500k = rules[RECORD_FIN_HZ]
+    figures += [("model_code_500k", code) for code in codes_500k]
+    figures.append(("model_pce_500k_pct", at_500k.pce_pct))
     for row in rows:
         if row["kind"] == "frequency_best":
-            figures.append((f"model_pce_{row['fin_khz']:.0f}k_pct", row["pce_pct"]))
+            figures.append((f"model_best_pce_{row['fin_khz']:.0f}k_pct", row["pce_pct"]))
         if row["kind"] == "ideal" and row["fin_khz"] == fin / 1e3:
             figures.append(("ideal_pce_pct", row["pce_pct"]))
     return figures, log
@@ -78,9 +97,10 @@ def main(argv):
         print(f"no model at {fin / 1e3:.0f} kHz: no row reads it off {SWEEP_FIN_HZ / 1e3:.0f} kHz", flush=True)
 
     try:
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            whole = pool.submit(ngspice.simulate, "rectifier", whole_circuit(), folder, [])
-            model = model_side(folder, corner, fin, pool) if with_model else None
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            whole = pool.submit(ngspice.simulate, "rectifier", whole_circuit(), folder, [],
+                                progress=cycle_progress(fin))
+            model = model_side(folder, corner, fin) if with_model else None
             whole.result()
         vectors = raw.read(os.path.join(folder, "rectifier.raw"))
         measured, log = rectifier_figures.figures(vectors, vpeak, fin)

@@ -7,8 +7,8 @@ from measure.waveform import MeasureError, first_rise, gate_edges, integral, mea
 LOAD_OHM = 225.0
 LOAD_FARAD = 1e-6
 RAILS = (("vdds", "vdds"), ("refs", "vrefs"))
-CYCLES_MEASURED = 10
-CYCLES_LINE = ".param cycles = {fin < 300e3 ? 30 : 32}"
+CYCLES_MEASURED = 5
+CYCLES_LINE = ".param cycles = {fin < 300e3 ? 22 : 32}"
 GATE_ON_V = 0.5
 PULSE_HIGH_V = 1.0
 PULSE_LOW_V = 0.5

@@ -6,11 +6,13 @@ import sys
 import numpy as np
 
 from measure.bench import parameter, run
-from measure.rectifier_figures import (CYCLES_MEASURED, GATE_ON_V, LOAD_FARAD, LOAD_OHM, RAILS, code_of, cycle_starts,
-                                       cycle_widths, pulses, reverse_share)
+from measure.rectifier_figures import (GATE_ON_V, LOAD_FARAD, LOAD_OHM, RAILS, code_of, cycle_starts, cycle_widths,
+                                       pulses, reverse_share)
 from measure.waveform import MeasureError, mean, window
 
 DIODE_ON_V = -0.4
+# The held-code records measure the last 10 of their 16 cycles.
+CYCLES_MEASURED = 10
 
 
 def output_power(time, vout, start, stop):

@@ -5,7 +5,7 @@ import sys
 from measure.bench import run
 from measure.waveform import MeasureError, gate_edges, rising_edges
 
-TURNOFFS_MEASURED = 4
+TURNOFFS_MEASURED = 3
 
 
 def delays(time, node, gate, vout):

@@ -33,16 +33,11 @@ def deck(name, replace=()):
     return ngspice.assemble(path, environment("HEADER"), environment("NETLIST"), CELLS, ROOT, replace)
 
 
-def block_figures(folder, pool=None):
-    """The bridge, comparator and control figures at this corner, from their own decks, side by side in pool."""
+def block_figures(folder):
+    """The bridge, comparator and control figures at this corner, from their own decks, one after another."""
     found = {}
-    if pool is None:
-        for name, names in BLOCKS:
-            found.update(ngspice.simulate(name, deck(name), os.path.join(folder, name), names))
-    else:
-        runs = [pool.submit(ngspice.simulate, name, deck(name), os.path.join(folder, name), names) for name, names in BLOCKS]
-        for run in runs:
-            found.update(run.result())
+    for name, names in BLOCKS:
+        found.update(ngspice.simulate(name, deck(name), os.path.join(folder, name), names))
     found["vout_v"] = float(environment("VOUT"))
     found["vpeak_v"] = float(environment("VPEAK"))
     found["fin_hz"] = float(environment("FIN"))

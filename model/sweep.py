@@ -11,6 +11,8 @@ from model.steady import solve
 SWEEP_FIN_HZ = 200e3
 FREQUENCIES_HZ = (100e3, 200e3, 300e3, 400e3, 500e3)
 BEST_WITHIN_PTS = 0.001
+SAMPLE_GATE_V = 1.0
+LAST_CODE = CODES - 1
 
 
 def quiet(_line):
@@ -88,6 +90,56 @@ def climb(parameters, fin, start_code, progress=quiet, start=None):
 def highest(results):
     """The code with the single highest PCE."""
     return max(results, key=lambda code: results[code].pce_pct)
+
+
+def sample_late(result, gate_v=SAMPLE_GATE_V):
+    """Each side's detector decision in a steady period: True where its switch node lies above 0 V
+    as its gate falls through gate_v, the detector's sample instant.
+
+    A side with no turn-off in the period, or with turn-offs that disagree, cannot be decided."""
+    samples = result.samples
+    if not samples or len(samples) < 2:
+        raise ModelError("the steady period has no samples to read the detector's decision from")
+    decisions = []
+    for side in (0, 1):
+        found = []
+        for before, after in zip(samples[:-1], samples[1:]):
+            gate_before = before[6 + side] * before[3]
+            gate_after = after[6 + side] * after[3]
+            if gate_before >= gate_v > gate_after:
+                share = (gate_before - gate_v) / (gate_before - gate_after)
+                node = before[1 + side] + share * (after[1 + side] - before[1 + side])
+                found.append(node > 0.0)
+        if not found:
+            raise ModelError(f"side {side + 1} has no turn-off in the steady period at codes {result.codes}")
+        if len(set(found)) > 1:
+            raise ModelError(f"side {side + 1} turn-offs disagree on reverse current at codes {result.codes}")
+        decisions.append(found[0])
+    return tuple(decisions)
+
+
+def calibrate(parameters, fin, progress=quiet, steady=solve):
+    """Codes and steady state where the calibration's rule freezes: each side steps up from code 0 while
+    its detector sees reverse current at its sample instant, and freezes at its first clean sample or at
+    the last code."""
+    codes = [0, 0]
+    frozen = [False, False]
+    result = None
+    while True:
+        result = steady(parameters, codes[0], codes[1], fin, start=result)
+        late = sample_late(result)
+        progress(f"calibration at {fin / 1e3:.0f} kHz, codes {codes[0]}/{codes[1]}: detector late "
+                 f"{'yes' if late[0] else 'no'}/{'yes' if late[1] else 'no'}, {describe(result)}")
+        stepped = False
+        for side in (0, 1):
+            if frozen[side]:
+                continue
+            if late[side] and codes[side] < LAST_CODE:
+                codes[side] += 1
+                stepped = True
+            frozen[side] = not late[side] or codes[side] == LAST_CODE
+        if not stepped:
+            return tuple(codes), result
 
 
 def record(parameters, progress=quiet):

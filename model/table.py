@@ -38,7 +38,8 @@ def collect(folder):
 
 def summary(rows):
     """One line a corner: best codes, frozen codes, PCE of model and transistors, ideal limit."""
-    lines = [f"{'corner':8} {'best':>6} {'frozen':>7} {'model %':>8} {'trans. %':>9} {'ideal %':>8} {'100k %':>7} {'500k %':>7}"]
+    lines = [f"{'corner':8} {'best':>6} {'frozen':>7} {'model %':>8} {'trans. %':>9} {'ideal %':>8} {'100k %':>7} {'500k %':>7}"
+             f" {'500k rule':>9} {'rule %':>7}"]
     for corner in CORNERS:
         of = [row for row in rows if row["corner"] == corner]
         codes = [row for row in of if row["kind"] == "code"]
@@ -47,9 +48,11 @@ def summary(rows):
         transistor = next(row for row in of if row["kind"] == "transistor")
         ideal = next(row for row in of if row["kind"] == "ideal" and float(row["fin_khz"]) == 200)
         sweep = {float(row["fin_khz"]): row for row in of if row["kind"] == "frequency_best"}
+        rule = next(row for row in of if row["kind"] == "rule" and float(row["fin_khz"]) == 500)
         lines.append(f"{corner:8} {best['code1']:>6} {frozen['code1'] + '/' + frozen['code2']:>7} {float(frozen['pce_pct']):8.3f}"
                      f" {float(transistor['pce_pct']):9.3f} {float(ideal['pce_pct']):8.3f}"
-                     f" {float(sweep[100]['pce_pct']):7.2f} {float(sweep[500]['pce_pct']):7.2f}")
+                     f" {float(sweep[100]['pce_pct']):7.2f} {float(sweep[500]['pce_pct']):7.2f}"
+                     f" {rule['code1'] + '/' + rule['code2']:>9} {float(rule['pce_pct']):7.2f}")
     return lines
 
 

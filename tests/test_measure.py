@@ -199,7 +199,7 @@ def test_rectifier_pce_counts_charge_stored_in_the_load_capacitor():
     slope = 2e3
     rows, _ = rectifier_figures.figures(rectifier_run(charging=slope), VPEAK, FIN)
     stop = 50 * PERIOD
-    start = stop - 10 * PERIOD
+    start = stop - rectifier_figures.CYCLES_MEASURED * PERIOD
     window = np.linspace(start, stop, 200001)
     vout = 4.5 + slope * (window - stop)
     resistive = np.mean(vout ** 2) / 225
@@ -260,11 +260,13 @@ def test_rectifier_figures_never_frozen_fails():
 
 def test_rectifier_freeze_inside_the_window_fails_the_run():
     print("rectifier figures: a side that freezes after the window begins fails the run, either side")
-    for freeze in ((37, 12), (12, 37)):
+    # power-good rises in cycle 4 and the last 5 of 50 cycles open in cycle 45
+    assert rectifier_figures.CYCLES_MEASURED == 5
+    for freeze in ((42, 12), (12, 42)):
         with pytest.raises(MeasureError, match="uncalibrated"):
             rectifier_figures.figures(rectifier_run(freeze=freeze), VPEAK, FIN)
-    rows, _ = rectifier_figures.figures(rectifier_run(freeze=(35, 12)), VPEAK, FIN)
-    assert values(rows, "freeze_cycles") == pytest.approx([35.0, 12.0], rel=1e-3)
+    rows, _ = rectifier_figures.figures(rectifier_run(freeze=(40, 12)), VPEAK, FIN)
+    assert values(rows, "freeze_cycles") == pytest.approx([40.0, 12.0], rel=1e-3)
 
 
 def test_rectifier_stress_is_the_worst_point_of_the_window_either_node():

@@ -316,3 +316,82 @@ def test_sweep_command_fails_on_bad_file(tmp_path, capsys):
     path.write_text(re.sub(r"\nblank_ns = \S+", "\nblank_ns = long", text))
     assert sweep.main([str(path)]) == 1
     assert "model failed" in capsys.readouterr().err
+
+
+# calibration's rule
+
+def period_samples(node_at_fall, fall_at, gate_v=5.0, vout=5.0, period=5e-6):
+    """Samples (t, v1, v2, vout, channel1, channel2, level1, level2) of one period in which each side's
+    gate falls linearly from gate_v to 0 over 1 ns from fall_at, its node passing node_at_fall at the 1 V point."""
+    rows = []
+    times = sorted(set(np.linspace(0, period, 2001).tolist() + [at + step * 0.1e-9 for at in fall_at
+                                                                 for step in range(11)]))
+    for t in times:
+        levels, nodes = [], []
+        for side in (0, 1):
+            share = min(max((t - fall_at[side]) / 1e-9, 0.0), 1.0)
+            gate = gate_v * (1 - share) if t >= fall_at[side] - 1e-6 else 0.0
+            levels.append(gate / vout)
+            # the node moves at 1 V/us and passes node_at_fall as the gate passes 1 V
+            at_one = fall_at[side] + (gate_v - 1.0) / gate_v * 1e-9
+            nodes.append(node_at_fall[side] + 1e6 * (t - at_one))
+        rows.append((t, nodes[0], nodes[1], vout, 0.0, 0.0, levels[0], levels[1]))
+    return rows
+
+
+def test_sample_late_reads_each_side_at_the_gate_fall_both_orders():
+    print("model: the detector's decision is the node's sign as the gate falls through 1 V, each side")
+    for node, expected in (((2e-3, -2e-3), (True, False)), ((-2e-3, 2e-3), (False, True))):
+        result = SimpleNamespace(samples=period_samples(node, (1.5e-6, 4.0e-6)), codes=(0, 0))
+        assert sweep.sample_late(result) == expected
+    # a node that crosses 0 V 0.4 ns after the 1 V point reads as not late
+    result = SimpleNamespace(samples=period_samples((-0.4e-3, 0.4e-3), (1.5e-6, 4.0e-6)), codes=(0, 0))
+    assert sweep.sample_late(result) == (False, True)
+
+
+def test_sample_late_without_a_turn_off_fails():
+    print("model: a side with no turn-off in the period cannot be decided and fails")
+    samples = period_samples((1e-3, 1e-3), (1.5e-6, 4.0e-6))
+    held = [row[:7] + (1.0,) for row in samples]
+    with pytest.raises(ModelError, match="side 2"):
+        sweep.sample_late(SimpleNamespace(samples=held, codes=(0, 0)))
+    with pytest.raises(ModelError):
+        sweep.sample_late(SimpleNamespace(samples=[], codes=(0, 0)))
+
+
+def test_calibrate_steps_each_side_while_late_both_orders():
+    print("model: the calibration's rule steps each side while late and freezes it at its first clean code")
+    for first_clean in ((3, 1), (1, 3), (0, 0)):
+        seen = []
+
+        def steady(parameters, code1, code2, fin, start=None):
+            seen.append((code1, code2))
+            node = tuple(1e-3 if code < clean else -1e-3 for code, clean in zip((code1, code2), first_clean))
+            return SimpleNamespace(samples=period_samples(node, (1.5e-6, 4.0e-6)), codes=(code1, code2),
+                                   pce_pct=90.0 + code1 + code2, vce_pct=90.0, iout_ma=20.0, reverse_pct=0.0,
+                                   diode_ns=0.0, periods=1, periodic=True, orbit=1)
+
+        codes, result = sweep.calibrate(None, 500e3, steady=steady)
+        assert codes == first_clean
+        assert result.codes == first_clean
+        assert seen[0] == (0, 0) and seen[-1] == first_clean
+
+
+def test_calibrate_stops_at_the_last_code():
+    print("model: a detector that is always late freezes the code at 15, as the logic does")
+
+    def steady(parameters, code1, code2, fin, start=None):
+        return SimpleNamespace(samples=period_samples((1e-3, 1e-3), (1.5e-6, 4.0e-6)), codes=(code1, code2),
+                               pce_pct=90.0, vce_pct=90.0, iout_ma=20.0, reverse_pct=0.0, diode_ns=0.0,
+                               periods=1, periodic=True, orbit=1)
+
+    assert sweep.calibrate(None, 500e3, steady=steady)[0] == (15, 15)
+
+
+def test_calibrate_on_the_typical_figures(parameters):
+    print("model: at 200 kHz the calibration's rule freezes within one code of the highest-PCE codes")
+    codes, result = sweep.calibrate(parameters, FIN, progress=print)
+    best, _ = sweep.best_codes(parameters, FIN)
+    print(f"rule codes {codes}, best codes {sorted(best)}")
+    assert all(min(abs(code - good) for good in best) <= 1 for code in codes)
+    assert result.codes == codes
