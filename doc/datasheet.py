@@ -553,7 +553,9 @@ def write(arguments):
     text.append("")
     rows = []
     if rule_500k is not None:
-        rows.append(["model at the calibration's codes", fmt(rule_500k, 5), "", "", run_name])
+        rule_rows = [row for row in (model or []) if row["kind"] == "rule" and row["corner"] == "tt" and row["fin_khz"] == 500]
+        codes = f"{rule_rows[0]['code1']:.0f}, {rule_rows[0]['code2']:.0f}" if rule_rows else ""
+        rows.append(["model at the calibration's codes", fmt(rule_500k, 5), codes, "", run_name])
     if record_500k:
         comments, rows_500k = record_500k
         for row in rows_500k:
@@ -563,7 +565,7 @@ def write(arguments):
             else:
                 rows.append(["transistors, calibrated by the logic", "failed", "", "", row.get("reason", "")])
     if rows:
-        text += [table(["PCE at tt, 500 kHz", "PCE (%)", "Frozen codes", "Cycles to frozen, later side", "Source"], rows), ""]
+        text += [table(["PCE at tt, 500 kHz", "PCE (%)", "Frozen codes", "Cycles from power-good to frozen, later side", "Source"], rows), ""]
     if not codes_500k:
         missing.append("The pce_500k row has no value in that run.")
 

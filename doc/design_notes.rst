@@ -300,7 +300,7 @@ Whole-circuit run of 22 cycles
 ------------------------------
 The whole-circuit deck ran 30 cycles at 200 kHz and measured the last 10. Both sides freeze by cycle 14.7 at every corner, so the deck now runs 22 cycles and measures the last 5, which still open after the latest freeze, and a side that freezes after the window opens still fails the run. At the same time the four kit buffers on the logic's inputs (Q1, PG, LATE1 and LATE2) were replaced by the typical Liberty pin capacitance of the first cell that each input drives in the routed logic (clk drives a clkbuf_8 at 3.917 fF, rst_n, late1 and late2 each a clkdlybuf4s15_1 at 2.199 fF). Their switching reaches no figure, because the adc_bridge behind them reads only a threshold. The eight code buffers drive the level shifters and stay as transistors.
 
-Each change was read from the raw files of one run a corner, with the comparator, driver and detector extracted: the deck as it stood (30 cycles, its last 10, and the same run cut at cycle 22, its last 5), and the new deck of 22 cycles. Every whole cycle from power-good on had exactly one gate pulse on each side in all three readings at every corner.
+Each change was read from the raw files of one run a corner, with the comparator, driver and detector extracted: the deck as it stood (30 cycles, its last 10, and the same run cut at cycle 22, its last 5), and the new deck of 22 cycles. Every whole cycle from power-good on had exactly one gate pulse on each side in all three readings at every corner, over 26 to 28 whole cycles a side in the 30-cycle runs and 18 to 20 in the 22-cycle runs, read from each cycle's line of the figures' log.
 
 .. list-table::
    :header-rows: 1

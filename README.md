@@ -43,19 +43,19 @@ No block contains a feedback amplifier or a self-biased circuit: the bias curren
 
 ## Results
 
-The figures come from the CI run of 20 December 2026, .ci/run on a clean clone of be511db: `signoff run` on signoff/rectifier.toml (verdict SIGNOFF OPEN, with only the regulated output's rows and parts open, all of them in signoff/pending), and on signoff/comparator.toml, signoff/driver.toml and signoff/detector.toml (each SIGNOFF PASS). doc/datasheet.md, written by `make datasheet` from that run, lists every figure with its plots. Each whole-circuit figure is from the last 10 of 30 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparator, driver and detector extracted. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
+The figures come from the CI run of 20 December 2026, .ci/run on a clean clone of 1f46f3f with an empty HOME: `signoff run` on signoff/rectifier.toml (verdict SIGNOFF OPEN, with only the regulated output's rows and parts open, all of them in signoff/pending), and on signoff/comparator.toml, signoff/driver.toml and signoff/detector.toml (each SIGNOFF PASS). doc/datasheet.md, written by `make datasheet` from that run, lists every figure with its plots. Each whole-circuit figure is from the last 5 of 22 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparator, driver and detector extracted, one run a corner. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | dc_output, load current (mA) | >= 20 | 20.43 | | | | met |
 | switching, gate pulses in every cycle from power-good on, each side | 1 | 1 | 1 | 1 | 1 | met |
 | startup, cycles from coil on to power-good | <= 50 | 1.81 | 2.78 | 2.43 | 1.34 | met |
-| pce (%) | >= 80 | 95.41 | 95.53 | 94.46 | 96.00 | met |
-| vce (%) | >= 85 | 91.95 | 92.14 | 91.20 | 92.39 | met |
-| reverse_charge at turn-off, worst cycle, worse side (%) | <= 2 | 0.0061 | 0 | 0 | 0.079 | met |
+| pce (%) | >= 80 | 95.41 | 95.53 | 94.45 | 96.00 | met |
+| vce (%) | >= 85 | 91.93 | 92.12 | 91.16 | 92.39 | met |
+| reverse_charge at turn-off, worst cycle, worse side (%) | <= 2 | 0.0062 | 0 | 0 | 0.078 | met |
 | cal_freeze, cycles from power-good to frozen, later side | <= 64 | 10.9 | 11.9 | 12.3 | 11.3 | met |
-| dac_margin, worst of 30 samples (LSB) | >= 2 | | 9.05 | 10.18 | 9.83 | met |
-| turnoff_delay on the coil, worse side (ns) | <= 50 | | 20.35 | 27.37 | | met |
+| dac_margin, worst of 30 samples (LSB) | >= 2 | | 9.04 | 10.15 | 9.81 | met |
+| turnoff_delay on the coil, worse side (ns) | <= 50 | | 20.33 | 27.30 | | met |
 | comparator turnoff_delay, comparator configuration (ns) | <= 50 | | 22.35 | 30.45 | | met |
 | driver turnoff_delay, driver configuration (ns) | <= 50 | | 10.92 | 14.48 | | met |
 | detector_offset, worst of 30 samples (mV) | within 3.7 | | -1.85 to 2.85 | -2.25 to 2.95 | -2.15 to 2.75 | met |
@@ -67,23 +67,23 @@ The figures come from the CI run of 20 December 2026, .ci/run on a clean clone o
 | flow_route, violations after detailed routing | 0 | 0 | | | | met |
 | flow_slack, worst setup and hold slack, slow and fast (ns) | >= 0 | 0.113 | | | | met |
 | flow_derate, derate in the slack figures (%) | >= 5 | 5.0 | | | | met |
-| pce_500k, stretch (%) | >= 85 | 95.04 | | | | met |
-| reverse_stretch, stretch (%) | <= 0.5 | 0.0061 | 0 | 0 | 0.079 | met |
+| pce_500k, stretch, model at the calibration's codes (%) | >= 85 | 94.87 | | | | met |
+| reverse_stretch, stretch (%) | <= 0.5 | 0.0062 | 0 | 0 | 0.078 | met |
 | reg_output, reg_regulation, reg_stability, clamp_stress, clamp_leak | | | | | | not built, pending |
 
-The switching row judges two counts for each side: the lowest number of pulses of at least 100 ns in any cycle and the highest number of pulses of any width in any cycle. Every cycle of every corner gave exactly one pulse, the shortest 574.6 ns long (ff_cold). A side that freezes after the first cycle of the measured window fails the run, because its figures would measure an uncalibrated circuit. The same runs printed these figures, which have no row of their own:
+The switching row judges two counts for each side: the lowest number of pulses of at least 100 ns in any cycle and the highest number of pulses of any width in any cycle. Every cycle from power-good on at every corner gave exactly one pulse, the shortest 575.3 ns long (ff_cold), read from the per-cycle lines of each run's log. A side that freezes after the first cycle of the measured window fails the run, because its figures would measure an uncalibrated circuit. The same runs printed these figures, which have no row of their own:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | final codes, side 1 and side 2 | 1, 1 | 2, 2 | 2, 2 | 1, 0 |
 | VOUT at which power-good rose from the body-diode start-up (V) | 2.78 | 2.76 | 2.71 | 2.77 |
 | switch-node slope just before turn-off (V/us) | 0.37 | 0.29 | 0.41 | 0.34, 0.35 |
-| load current (mA) | 20.43 | 18.43 | 18.24 | 22.59 |
+| load current (mA) | 20.43 | 18.42 | 18.23 | 22.58 |
 | gate stress stress_v, the largest of VOUT and VOUT less the lower switch node (V) | 4.67 | 4.21 | 4.19 | 5.15 |
 | detector release after the gate's fall through 1 V, every turn-off of the window (ns) | -0.32 | -0.25 | -0.33 | -0.33 |
-| DAC LSB over the 30 samples (mV) | | 4.37 to 4.75 | 6.82 to 7.22 | 4.13 to 4.50 |
+| DAC LSB over the 30 samples, from 0.8 V/us ramps (mV) | | 4.34 to 4.72 | 6.77 to 7.17 | 4.09 to 4.45 |
 
-At 500 kHz the run (32 cycles, no model) froze both sides at code 4 in cycle 18.7 and gave 95.04% PCE with 11% of the input still going into the load capacitor, which PCE counts as output. The control draws the same current at code 0 as at code 15 (460.7 uA in both, quiescent bench at tt) and 331.9 uA with the switch nodes held high.
+The pce_500k row reads the model at 500 kHz, fitted to the block decks of the tt run at 200 kHz, at the codes where the calibration's rule freezes there (code 4 on both sides, 94.87%). The transistor run at 500 kHz is a record, `make pce-500k` (doc/pce_500k.csv, 20 December 2026, this commit's deck): it froze both sides at code 4 in cycle 18.7, one pulse in every cycle, and gave 95.06% PCE over its last 5 of 32 cycles, with 6.9% of the input still going into the load capacitor, which PCE counts as output. The control draws the same current at code 0 as at code 15 (460.7 uA in both, quiescent bench at tt) and 331.9 uA with the switch nodes held high.
 
 The comparator configuration's bench drives the extracted comparator with a 0.3 V/us ramp into its real loads: the schematic driver and switch, the detector's clock input and a level shifter into a kit buffer. The driver configuration runs the same bench with the schematic comparator and the extracted driver, so its delay is shorter.
 
@@ -113,9 +113,9 @@ The comparator, the driver and the detector are drawn by klayout.db scripts in l
 
 | Block | Size (um) | Area (um2, signoff) | Wiring (fF, extraction) | DRC, LVS and extraction in CI |
 |---|---|---|---|---|
-| comparator | 193.5 by 44.7 | 8644 | 1262 | 34 s, 4 s, 4 s |
-| driver | 61.6 by 20.6 | 1269 | 236 | 33 s, 2 s, 2 s |
-| detector | 60.2 by 65.1 | 3918 | 575 | 30 s, 2 s, 2 s |
+| comparator | 193.5 by 44.7 | 8644 | 1262 | 120 s, 1 s, 1 s |
+| driver | 61.6 by 20.6 | 1269 | 236 | 48 s, 1 s, 1 s |
+| detector | 60.2 by 65.1 | 3918 | 575 | 9 s, 2 s, 2 s |
 
 In every cell the devices sit in rows inside their guard rings: NMOS rows in p-tap rings, PMOS rows in n-wells with n-tap rings, and one thick-oxide marker covers the cell. Every terminal rises on met1 to a met2 track above its band of rows, and nets that leave a band rise on met3 at places that the script's tables give. The ports are labelled on met3.
 
@@ -151,7 +151,7 @@ In every cell the devices sit in rows inside their guard rings: NMOS rows in p-t
 
 The time-domain model in model/ integrates the coil (EMF, 2 ohm, parallel tank), the bridge, the 1 uF and 225 ohm load and both active diodes over one input period, and finds the periodic steady state by Newton's method on the state at the start of the period. Each switch is a channel whose conductance follows its gate, in parallel with its body diode. Each comparator is its turn-on trip and delay, its turn-off trip at the given code and delay, its blanking time and its arm level, with the latch's rules: it sets once armed, cannot reset while blanked, and re-arms only when its switch node rises above the arm level. The driver's edges ramp the gate, each gate pulse draws its charge from VOUT, and the control draws its quiescent current from VOUT. PCE counts the load capacitor's energy change over the period, as the transistor figure does, and every code within 0.001 points of the highest PCE counts as the highest.
 
-The model takes every parameter from its own block decks at the same corner, which the rectifier bench (measure/rectifier_bench.py) runs beside its whole-circuit run, each on one ngspice thread, with the comparator, driver and detector extracted. Nothing is shared with the other benches and nothing is cached. The tt column below is from the CI run of 20 December 2026 (the rectifier bench at tt, its figures.txt).
+The model takes every parameter from its own block decks at the same corner, which the rectifier bench (measure/rectifier_bench.py) runs one after another on one ngspice thread beside its whole-circuit run, with the comparator, driver and detector extracted. Nothing is shared with the other benches and nothing is cached. The tt column below is from the CI run of 20 December 2026 (the rectifier bench at tt, its figures.txt).
 
 | Parameter | Deck | tt |
 |---|---|---|
@@ -168,7 +168,7 @@ The model takes every parameter from its own block decks at the same corner, whi
 
 The switch fit is R = rs + 1/(k (vg - vt)) through the three resistances, and the diode fit is I = Is (exp((V - I Rs)/(n Vt)) - 1) through the three drops. The fit rejects a turn-off trip table that does not fall with every code, because the calibration can only count up.
 
-The rectifier bench compares the model with its own run. code_error is the distance from each side's frozen code to the nearest of the model's highest-PCE codes, and pce_error_pts compares the model at the frozen codes with the run's PCE over the same last 10 cycles. At 500 kHz the bench skips the model, because no row reads it there. Figures from the CI run of 20 December 2026, at 200 kHz unless stated (doc/model.csv, collected from that run by model/table.py):
+The rectifier bench compares the model with its own run. code_error is the distance from each side's frozen code to the nearest of the model's highest-PCE codes, and pce_error_pts compares the model at the frozen codes with the run's PCE over the same last 5 cycles. The model also applies the calibration's own rule: each side steps up from code 0 while its switch node still lies above 0 V as its gate falls through 1 V, the detector's sample instant, and freezes at its first clean sample. The bench prints the codes where that rule freezes at 200 kHz (model_rule_code) and at 500 kHz (model_code_500k), and the PCE there at 500 kHz (model_pce_500k_pct, the pce_500k row at tt). A whole-circuit run off 200 kHz, such as the 500 kHz record, skips the model. Figures from the CI run of 20 December 2026, at 200 kHz unless stated (doc/model.csv, collected from that run by model/table.py):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -179,12 +179,16 @@ The rectifier bench compares the model with its own run. code_error is the dista
 | model PCE with ideal control (%) | 97.34 | 97.56 | 96.52 | 97.84 |
 | model PCE at 100, 300, 400, 500 kHz, each at its own best code (%) | 95.10, 95.00, 94.94, 94.87 | 95.15, 95.05, 95.00, 94.94 | 94.08, 93.96, 93.89, 93.82 | 95.74, 95.64, 95.58, 95.52 |
 | model's best code at 100, 300, 400, 500 kHz | 1, 2, 3, 3 | 1, 2, 3, 3 | 1, 3, 3, 4 | 0, 2, 2, 3 |
+| codes where the calibration's rule freezes, 200 and 500 kHz | 2, 4 | 2, 4 | 2, 5 | 2, 3 |
+| model PCE at the calibration's codes, 500 kHz (%) | 94.87 | 94.94 | 93.81 | 95.52 |
 
-The model reads 0.32 to 0.43 points low at every corner. At ff_cold side 2 froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.002 points. At 500 kHz the transistor run at tt froze both sides at code 4 against the model's best of 3 and gave 95.04% against the model's 94.87%. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
+The model reads 0.32 to 0.43 points low at every corner. At ff_cold side 2 froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.002 points. The model's detector has no offset, so at 200 kHz its rule keeps stepping through a reverse share of about 0.02% that the transistor detector does not resolve, and freezes at code 2 where the transistor runs froze at 0 to 2. At 500 kHz at tt the rule freezes at code 4, where the transistor record froze too, and the model gives 94.87% against the record's 95.06%. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
 
 ## Calibration records
 
-These records are make targets, not CI steps. Each CSV under doc/ names its generator in its first line. They were recorded on 19 December 2026 with only the comparator drawn and extracted, and have not been run again with the drawn driver and detector.
+These records are make targets, not CI steps. Each CSV under doc/ names its generator in its first line. The code sweep, the passive bridge and the trim search were recorded on 19 December 2026 with only the comparator drawn and extracted, and have not been run again with the drawn driver and detector. The 500 kHz record was made on 20 December 2026 with all three drawn blocks extracted.
+
+`make pce-500k` runs the rectifier bench at tt and 500 kHz, 32 cycles from coil on at VOUT = 0, and collects its figures over the last 5 cycles into doc/pce_500k.csv (12.1 CPU-minutes). It froze both sides at code 4, 13.9 cycles after power-good, and gave 95.06% PCE and 91.46% VCE with one pulse in every cycle from power-good on, the shortest 225.1 ns long.
 
 `make cal-sweep` holds both codes with bench sources and runs the whole rectifier at tt on transistors once for each code, 16 cycles from VOUT precharged to 0.92 of the peak, and measures the last 10 (doc/cal_sweep.csv, 68.6 minutes of wall time and 182 CPU-minutes at three runs at once). A run this short does not resolve PCE to hundredths of a point, so the reverse charge and the time that the switch node spends below 0 V after the gate's fall (early_ns) locate the best code on transistors. The body diode itself (node below -0.4 V) conducts after an early turn-off only from code 10 up, because the tank capacitor takes the current until then.
 
@@ -229,8 +233,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typ` | compiles the logic for d_cosim, draws the comparator, driver and detector and runs the rectifier bench at tt, which simulates the whole rectifier and prints PCE, VCE, reverse charge, the final codes and the model's figures |
-| `make test` | installs scipy, matplotlib and pytest from PyPI if they are missing, runs the own tests and the logic benches, draws the three drawn blocks, then runs `signoff run` on each configuration in signoff/ side by side, which includes the OpenROAD flow |
+| `make typ` | installs scipy, matplotlib and pytest from PyPI if they are missing, compiles the logic for d_cosim, draws the comparator, driver and detector and runs the rectifier bench at tt, which simulates the whole rectifier and prints PCE, VCE, reverse charge, the final codes and the model's figures. It prints the bench's progress as it runs (each cycle of the whole-circuit run and each step of the model), about 10 minutes in all |
+| `make test` | installs the same packages if they are missing, runs the own tests and the logic benches, draws the three drawn blocks, then runs `signoff run` on each configuration in signoff/ side by side, which includes the OpenROAD flow |
 
 Other targets:
 
@@ -246,51 +250,50 @@ Other targets:
 | `make cal-sweep` | the whole rectifier at tt once for each of the 16 codes, held by bench sources, into doc/cal_sweep.csv |
 | `make passive` | the same coil and load with both active diodes held off, into doc/passive.csv |
 | `make trim` | the trim search over the 30 mismatch samples at ss_cold, ss_hot and ff_cold, into doc/trim.csv |
+| `make pce-500k` | the rectifier bench at tt and 500 kHz on transistors, into doc/pce_500k.csv |
 | `make datasheet` | doc/datasheet.md and its plots, from the last signoff run and the records above |
 
-CI runs `.ci/run`, which installs the Python packages, builds the logic and the layout, calls `make test`, prints signoff/pending, the time of each step and the CPU time of the whole run.
+Every target that runs a bench, the model or the datasheet installs the Python packages first. CI runs `.ci/run`, which installs the Python packages, builds the logic and the layout, calls `make test`, prints signoff/pending, the time of each step, the highest memory in use and the CPU time of the whole run.
 
 ## Run time
 
-Each bench runs one ngspice thread, and the rectifier bench runs its whole-circuit deck and the model's three block decks side by side, one thread each. The ledger gives each bench's CPU at tt and how many runs CI makes of it. The rectifier bench's figures are those that its own runs printed in the CI run of 20 December 2026. The others were taken on 20 December 2026 with `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 1`, up to four such runs side by side on the 8 cores. CPU times on this machine rise by 20 to 30% when every core is busy, so the same bench costs more inside CI.
+Each ngspice run uses one thread. The rectifier bench runs its whole-circuit deck on one thread and the model's three block decks one after another on a second, so a rectifier job is two processes. make test runs signoff/rectifier.toml at one job a core (`-j` 8 here) and each of the three small configurations at one job beside it. signoff starts the runs in the order of the locked rows, the four whole-circuit runs first.
 
-| Bench | CPU at tt | Runs in CI | CPU in CI |
-|---|---|---|---|
-| rectifier: 30 cycles at 200 kHz, and the model's block decks and fit | 1837 s (whole circuit 1453 s, model_comparator 313 s, model_control 50 s) | 4 corners | 7478 s, as printed |
-| rectifier at 500 kHz: 32 cycles, no model | 1344 s | 1 | 1344 s, as printed |
-| offset, one sample | 29 s | 90 | about 2600 s |
-| turnoff, 9 cycles | 357 s | 2 | about 710 s |
-| quiescent | 144 s | 2 (the row, the tail_mirror_double fault) | about 290 s |
-| model_fit | 210 s | 2 (the dac_msb_gate_model fault on a clean and a planted copy) | about 420 s |
-| comparator_delay, comparator configuration | 45 s | 4 (the row at two corners, the dac_msb_gate fault at two) | about 180 s |
-| comparator_delay, driver configuration | 37 s | 2 | about 75 s |
-| detector_offset, one sample | 6.5 s | 90 | about 590 s |
-| flow (OpenROAD, 2 cores) | 182 s | 1 | 182 s |
-| DRC, LVS and extraction | 35 to 42 s a cell | 3, and the dac_unit_missing fault | about 160 s |
-| own tests and logic benches | 42 s | 1, and the counter_wrap fault | about 45 s |
-| total | | | about 14070 s, 235 CPU-minutes |
+The machine is an 8-core Intel Xeon Processor at 2.60 GHz (one thread a core, 23 GB). As a yardstick between machines, the comparator_delay bench of signoff/comparator.toml takes 24.7 s of CPU at tt on it (`/usr/bin/time signoff sim signoff/comparator.toml comparator_delay --corner tt -j 1`, 20 December 2026, three such runs side by side), against 45 s in the ledger of the machine where the last landing ran, whose CPU times are about 1.8 times these.
 
-The whole of .ci/run took 52.5 minutes of wall time (3149 s) and 274 CPU-minutes on 8 cores in the CI run of 20 December 2026, against 69 minutes and 313 CPU-minutes at the last landing. The three small configurations ran beside the rectifier's and took 5 to 10 minutes each.
+The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench's figures are those that its own runs printed in the CI run of 20 December 2026 on a clean clone of 1f46f3f. The others were taken on 20 December 2026 with `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 1` (one sample where the row has samples), three or four such runs side by side, except the CPU of the flow and of DRC, LVS and extraction, which come from that CI run's logs. The priced saving of each cut was worked out before it was built, from the last landing's ledger on its slower machine.
+
+| Bench | Priced saving (CPU-minutes, slower machine) | CPU at tt | Runs in CI | CPU in CI |
+|---|---|---|---|---|
+| rectifier: 22 cycles at 200 kHz, and the model's block decks and fit | 22 cycles in place of 30: 26; pin capacitance on the four logic inputs: 3 to 4; comparator deck, with its fault: 13 | 651 s (whole circuit 523 s, model_comparator 100 s, model_control 20 s) | 4 corners | 2685 s, as printed |
+| rectifier at 500 kHz | 22 (now a record, make pce-500k) | 716 s | 0 | 0 |
+| offset, one sample, 0.8 V/us ramps with the detector's clock pin as its load | detector as its pin: 14; fast ramps for the LSB: 13 | 10.9 s | 90 | about 630 s (5.7 to 8.2 s a sample at the three corners) |
+| turnoff, 5 cycles from the tank's steady state | 5 | 150 s | 2 | about 300 s |
+| quiescent | | 106 s | 2 (the row, the tail_mirror_double fault) | about 210 s |
+| model_fit | 4 with the comparator deck | 142 s | 2 (the dac_msb_gate_model fault on a clean and a planted copy) | about 280 s |
+| comparator_delay, comparator configuration | | 24.7 s | 4 (the row at two corners, the dac_msb_gate fault at two) | about 210 s, from the CI log |
+| comparator_delay, driver configuration | | 19.4 s | 2 | 87 s, from the CI log |
+| detector_offset, one sample | | 5.4 s | 90 | 431 s, from the CI log |
+| flow (OpenROAD, 2 cores) | | 75 s | 1 | 75 s |
+| DRC, LVS and extraction | | 10 to 122 s a cell | 3, and the dac_unit_missing fault | about 190 s |
+| own tests and logic benches | | 20 s | 1, and the counter_wrap fault | about 25 s |
+| total | about 100 priced | | | 75.7 CPU-minutes, as .ci/run printed |
+
+bypass=1 would have saved 17% of the whole-circuit CPU, about 6 CPU-minutes here and 11 on the slower machine, and was not taken, because one gate edge moved by 2.33 ns against the converged reference (design notes, "Solver settings under a tolerance").
+
+The whole of .ci/run took 15.9 minutes of wall time (952 s) and 75.7 CPU-minutes (75 min 1 s user, 41 s system) on this machine in the CI run of 20 December 2026, with at most 5.9 GB of the 23.5 GB in use. The last landing took 52.5 minutes and 274 CPU-minutes on the machine where it landed, and 30.6 minutes and 158 CPU-minutes on another machine of the same kind. Scaled by the yardstick, or by the whole-circuit deck's CPU a cycle (about 1.8 times this machine's), this run would take about 135 to 140 CPU-minutes on the slower machine, at the edge of the 140 that keep a 2-core machine within about 80 minutes. The next savings, each judged as the design notes describe, are bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns, and fewer settling cycles in the logic before it calibrates, a design choice judged by cal_code and PCE at every corner that would shorten every whole-circuit run by a cycle for each cycle saved.
 
 | Step | Wall time |
 |---|---|
-| Python packages, tools, build | 6 s |
-| own tests (pytest, 122 tests) | 41 s |
+| Python packages, tools, build | 2 s |
+| own tests (pytest, 137 tests) | 20 s |
 | logic benches | under 1 s |
-| rectifier configuration, spec rows | 2500 s |
-| rectifier configuration, faults | 597 s |
+| rectifier configuration, spec rows | 718 s |
+| rectifier configuration, faults | 210 s |
+| comparator, driver and detector configurations, beside the rectifier's, by the check times that each printed | 331 s, 135 s and 442 s |
+| total | 952 s |
 
-That is over the 30 minutes that CI aims at and over the 140 CPU-minutes of the budget, so a 2-core machine would take about 140 minutes, past CI's 120-minute limit. The five whole-circuit runs cost 148 CPU-minutes, 54% of the run, and no change to their solver or bench was taken (design notes, "Whole-circuit CPU per cycle"). The items that remain, with what each costs in CI and what was tried:
-
-| Item | CPU in CI | Tried |
-|---|---|---|
-| five whole-circuit runs, 30 cycles (32 at 500 kHz) | 148 minutes | xtrtol, bypass, chgtol, abstol and vntol, maxord, a longer step cap: each moved the pulse train, the codes or the figures further from a converged reference than round-off does. Replacing the bench's twelve kit buffers by their input capacitance saves 11 to 13% and is not taken, because the buffers give the level shifters their real load and real edges. |
-| the model's block decks, four corners | 25 minutes, inside the rectifier bench's figure | the default reltol moved one code's trip by 0.8 mV (design notes, "Trip table glitch at the default relative tolerance") |
-| offset, 90 samples | about 43 minutes | the default reltol with a 5 ns cap on the fast ramp moved two samples' veff0 by 4 to 4.5 mV, and faster ramps saved 3% (design notes, "Offset bench that could not be relaxed") |
-| turnoff, two corners | about 12 minutes | shortened from 14 to 9 cycles with VOUT started at its level; 7 cycles moved the worse side by 0.1 ns |
-| faults on the rectifier configuration | 10 minutes of wall time | none is aimed at a whole-circuit run |
-
-make test lets each configuration start five runs more than the machine has cores (`-j` 13 here), so that the four whole-circuit runs at 200 kHz start at once. signoff starts the 500 kHz run only after every offset sample has started, so in this run it ended alone, several minutes after the others. Letting the rectifier configuration start all of its runs at once, so that the 500 kHz run starts with the others, ran out of the machine's 23 GB at once: each ngspice run takes about 400 MB while it reads the kit's models, and the kernel killed the whole-circuit runs.
+Each whole-circuit run took 10 to 12 minutes of wall time in that run, and the spec rows ended less than a minute after the last of them. Letting the rectifier configuration start all of its runs at once ran out of the machine's 23 GB at an earlier landing: each ngspice run takes about 400 MB while it reads the kit's models, and the kernel killed the whole-circuit runs.
 
 ## Repository
 
@@ -300,7 +303,7 @@ make test lets each configuration start five runs more than the machine has core
 | layout/ | comparator.py, driver.py and detector.py, the klayout.db scripts of the drawn blocks, devices.py, the helpers they share, and picture.py, which draws doc/CELL_layout.png from a cell's GDS |
 | rtl/, tb/ | cal_ctrl.sv with its d_cosim wrapper, the Icarus benches and their runner |
 | benches/ | ngspice decks |
-| measure/ | measurement code of the benches: raw reader, waveform measures, the rectifier bench's command, figures of the whole-circuit, turn-off, model, sweep and flow runs |
+| measure/ | measurement code of the benches: raw reader, waveform measures, the rectifier bench's command and the follower that prints its progress, figures of the whole-circuit, turn-off, model, sweep and flow runs, and the records |
 | model/ | the time-domain model, its fit, its block decks' runner and its table |
 | flow/ | the OpenROAD flow script, its configuration, SDC and report hook |
 | signoff/ | rectifier.toml, comparator.toml, driver.toml and detector.toml, the locked limits they include, and pending |

@@ -41,37 +41,46 @@ The IP is specified with a coil whose tank is tuned in parallel (wL = 40 ohm, Q 
 
 ## Electrical characteristics
 
-Every figure of the last sign-off run (CI run of 20 December 2026 on a clean clone of be511db, build/signoff/rectifier/spec/values.csv) is listed by row and corner. The whole-circuit figures come from the last 10 of 30 cycles from coil on at VOUT = 0 with the logic co-simulated. The comparator, driver and detector are simulated as the netlists extracted from their layouts and every other block as its schematic, although signoff's netlist column names all of them schematic. Mismatch rows come from 30 fixed-seed samples at each corner they name.
+Every figure of the last sign-off run (CI run of 20 December 2026 on a clean clone of 1f46f3f, build/signoff/rectifier/spec/values.csv) is listed by row and corner. The whole-circuit figures come from the last 5 of 22 cycles from coil on at VOUT = 0 with the logic co-simulated. The comparator, driver and detector are simulated as the netlists extracted from their layouts and every other block as its schematic, although signoff's netlist column names all of them schematic. Mismatch rows come from 30 fixed-seed samples at each corner they name.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | View |
 |---|---|---|---|---|---|---|---|---|
-| dc_output | DC load current at 5 V peak, 200 kHz, calibrated | at least 20 | mA | 20.433 |  |  |  | transistors, comparator, driver and detector extracted |
+| dc_output | DC load current at 5 V peak, 200 kHz, calibrated | at least 20 | mA | 20.43 |  |  |  | transistors, comparator, driver and detector extracted |
 | switching | gate pulses per input cycle of each active diode, calibrated | at least 1, at most 1 | pulses | 1 | 1 | 1 | 1 | transistors, comparator, driver and detector extracted |
 | startup | input cycles from coil on to power-good, through the body diodes | at least 0, at most 50 | cycles | 1.8082 | 2.7772 | 2.4281 | 1.3404 | transistors, comparator, driver and detector extracted |
-| pce | PCE at the rectifier terminals, 200 kHz, calibrated | at least 80 | % | 95.415 | 95.534 | 94.456 | 96.003 | transistors, comparator, driver and detector extracted |
-| vce | VCE against the open-circuit peak, 200 kHz | at least 85 | % | 91.949 | 92.137 | 91.197 | 92.395 | transistors, comparator, driver and detector extracted |
-| reverse_charge | reverse charge per cycle of each active diode, share of its forward charge, calibrated | at least 0, at most 2 | % | 0.005917 to 0.006059 (2) | 0 | 0 | 0.00001816 to 0.07898 (2) | transistors, comparator, driver and detector extracted |
+| pce | PCE at the rectifier terminals, 200 kHz, calibrated | at least 80 | % | 95.414 | 95.534 | 94.452 | 96.003 | transistors, comparator, driver and detector extracted |
+| vce | VCE against the open-circuit peak, 200 kHz | at least 85 | % | 91.933 | 92.118 | 91.162 | 92.386 | transistors, comparator, driver and detector extracted |
+| reverse_charge | reverse charge per cycle of each active diode, share of its forward charge, calibrated | at least 0, at most 2 | % | 0.005994 to 0.006211 (2) | 0 | 0 | 0.00001992 to 0.07845 (2) | transistors, comparator, driver and detector extracted |
 | cal_freeze | input cycles from power-good to a frozen offset code, each comparator | at least 0, at most 64 | cycles | 10.88 | 11.912 | 12.258 | 10.35 to 11.35 (2) | transistors, comparator, driver and detector extracted |
-| dac_margin | DAC range less the untrimmed offset and the turn-off delay's equivalent | at least 2 | LSB |  | 9.049 to 13.62 (30) | 10.18 to 13.43 (30) | 9.835 to 14.54 (30) | transistors, comparator, driver and detector extracted |
-| turnoff_delay | zero crossing to gate, code zero, 4.5 V peak | at least 0, at most 50 | ns |  | 20.16 to 20.35 (2) | 27.16 to 27.37 (2) |  | transistors, comparator, driver and detector extracted |
-| quiescent | control quiescent current from VOUT | at least 0, at most 600 | uA | 460.66 |  |  |  | transistors, comparator, driver and detector extracted |
 | cal_code | frozen code against the model's highest-PCE code, each comparator | at least 0, at most 1 | codes | 0 | 0 | 0 | 1 | model against transistors |
-| model_agreement | model PCE against transistor PCE, magnitude | at least 0, at most 2 | points | 0.36072 | 0.43299 | 0.43145 | 0.31632 | model against transistors |
+| model_agreement | model PCE against transistor PCE, magnitude | at least 0, at most 2 | points | 0.36044 | 0.43368 | 0.42814 | 0.31666 | model against transistors |
+| pce_500k | PCE at 500 kHz from the model at the code where the calibration's rule freezes, fitted to the block decks of the typical 200 kHz run | at least 85 (stretch) | % | 94.868 |  |  |  | model, fitted to block decks with the comparator, driver and detector extracted |
+| reverse_stretch | reverse charge per cycle, share of forward charge, calibrated | at least 0, at most 0.5 (stretch) | % | 0.005994 to 0.006211 (2) | 0 | 0 | 0.00001992 to 0.07845 (2) | transistors, comparator, driver and detector extracted |
+| turnoff_delay | zero crossing to gate, code zero, 4.5 V peak | at least 0, at most 50 | ns |  | 20.32 to 20.33 (2) | 27.29 to 27.3 (2) |  | transistors, comparator, driver and detector extracted |
 | logic_bench | self-checking Icarus bench of the calibration logic against its reference model | at least 0, at most 0 | failures | 0 |  |  |  | RTL |
 | logic_reset | outputs unknown after reset in Icarus | at least 0, at most 0 | outputs | 0 |  |  |  | RTL |
 | flow_route | violations after detailed routing in the kit's OpenROAD flow | at least 0, at most 0 | violations | 0 |  |  |  | OpenROAD flow |
 | flow_slack | setup and hold slack at the slow and fast corners | at least 0 | ns | 0.1128 |  |  |  | OpenROAD flow |
 | flow_derate | on-chip variation derate applied in the slack figures | at least 5 | % | 5 |  |  |  | OpenROAD flow |
-| pce_500k | PCE at 500 kHz, calibrated | at least 85 (stretch) | % | 95.044 |  |  |  | transistors, comparator, driver and detector extracted |
-| reverse_stretch | reverse charge per cycle, share of forward charge, calibrated | at least 0, at most 0.5 (stretch) | % | 0.005917 to 0.006059 (2) | 0 | 0 | 0.00001816 to 0.07898 (2) | transistors, comparator, driver and detector extracted |
+| dac_margin | DAC range less the untrimmed offset and the turn-off delay's equivalent | at least 2 | LSB |  | 9.036 to 13.63 (30) | 10.15 to 13.43 (30) | 9.807 to 14.56 (30) | transistors, comparator, driver and detector extracted |
+| quiescent | control quiescent current from VOUT | at least 0, at most 600 | uA | 460.66 |  |  |  | transistors, comparator, driver and detector extracted |
 
 Where a corner has more than one value (both sides, or mismatch samples), the cell gives the lowest and the highest with the count in parentheses.
 
-These rows of the specification have no value in that run: reg_output, reg_regulation, reg_stability, clamp_stress, clamp_leak.
+These rows of the specification have no value in that run: reg_output, clamp_stress, reg_regulation, reg_stability, clamp_leak.
 
 ![PCE against frequency](datasheet_pce_frequency.png)
 
-The lines come from the model (make model) and the points from the transistor runs of the sign-off.
+The lines come from the model (make model) and the points at 200 kHz from the transistor runs of the sign-off.
+
+## 500 kHz
+
+The pce_500k row reads the model at 500 kHz, fitted to the block decks of the tt run at 200 kHz, at the codes where the calibration's rule freezes: each side steps up from code 0 while its switch node still lies above 0 V as its gate falls through 1 V, the detector's sample instant. The transistor run at 500 kHz is a record (make pce-500k).
+
+| PCE at tt, 500 kHz | PCE (%) | Frozen codes | Cycles from power-good to frozen, later side | Source |
+|---|---|---|---|---|
+| model at the calibration's codes | 94.868 | 4, 4 |  | CI run of 20 December 2026 on a clean clone of 1f46f3f |
+| transistors, calibrated by the logic | 95.059 | 4, 4 | 13.9 | make pce-500k (measure/records.py) from signoff sim signoff/rectifier.toml rectifier --corner tt --at fin=500e3 |
 
 ## Start-up
 
@@ -148,9 +157,9 @@ The passive bridge is the same bridge with both NMOS gates held low, so that onl
 
 | Bridge at tt, 200 kHz | PCE (%) | VCE (%) | Source |
 |---|---|---|---|
-| IP, calibrated, transistors with the comparator, driver and detector extracted | 95.415 | 91.949 | CI run of 20 December 2026 on a clean clone of be511db |
+| IP, calibrated, transistors with the comparator, driver and detector extracted | 95.414 | 91.933 | CI run of 20 December 2026 on a clean clone of 1f46f3f |
 | Passive bridge, schematic | 82.838 | 78.822 | make passive (measure/records.py) from signoff sim signoff/rectifier.toml passive --corner tt |
-| Ideal control, model | 97.339 | 92.081 | model/table.py from the rectifier bench (measure/rectifier_bench.py) at each corner, in the CI run of 20 December 2026 on a clean clone of be511db |
+| Ideal control, model | 97.339 | 92.081 | model/table.py from the rectifier bench (measure/rectifier_bench.py) at each corner, in the CI run of 20 December 2026 on a clean clone of 1f46f3f |
 
 ## What was not run
 
