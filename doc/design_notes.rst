@@ -401,6 +401,17 @@ Turn-off bench waiting on the tank inductor
 -------------------------------------------
 The 9-cycle turnoff bench started the tank at rest at the EMF's zero crossing, where LTANK should carry its negative peak. The missing 110 mA decayed through RSERIES and the bridge by a factor of 0.77 a cycle, a time constant of 3.8 cycles, and 12.9 mA of it was left after 9 cycles. That current moved the two sides' conduction in opposite directions, and their last turn-off delays still differed by 0.11 ns at both slow corners. The bench now starts CTANK at 0 V and LTANK at -(vpeak - 4 vstart/225)/40, the tank amplitude over wL, where vstart is the VOUT start of 0.91 of the peak. The bridge's current pulses have a fundamental of twice the load current, and its drop in RSERIES lowers the amplitude below the peak. An operating point cannot hold an inductor current, and uic starts every node at 0 V, which raised power-good within 4 ns instead of after the reference's 1 us hold. A current source therefore drives the current through LTANK for the operating point and is released within 1 ns. The run starts at -110.68 mA and 0 V across the tank, the inductor's offset stays at or below 2.7 mA, and the two sides' delays agree within 0.02 ns from the third cycle on.
 
+Each measured turn-off delay in ns, oldest first, from `signoff sim signoff/rectifier.toml turnoff` on both decks:
+
+=======  ====  ==================================  ========================  =========================
+Corner   Side  9 cycles, last four turn-offs       5 cycles, last three      Change, last three
+=======  ====  ==================================  ========================  =========================
+ss_cold  1     20.086, 20.136, 20.161, 20.157      20.325, 20.272, 20.247    +0.189, +0.111, +0.090
+ss_cold  2     20.346, 20.278, 20.249, 20.265      20.329, 20.277, 20.246    +0.051, +0.028, -0.019
+ss_hot   1     27.102, 27.132, 27.155, 27.145      27.287, 27.274, 27.224    +0.155, +0.119, +0.079
+ss_hot   2     27.375, 27.345, 27.313, 27.250      27.298, 27.271, 27.235    -0.047, -0.042, -0.015
+=======  ====  ==================================  ========================  =========================
+
 The run is now 5 cycles, and the figures take the last three turn-offs of each side, so that a single glitch stands out against the other two. The worse side's delay moved from 20.35 to 20.33 ns at ss_cold and from 27.37 to 27.30 ns at ss_hot, and each of the last three turn-offs of each side lies within 0.19 ns of its counterpart in the 9-cycle run (`signoff sim signoff/rectifier.toml turnoff --corner ss_cold` and `--corner ss_hot`, both decks). Every conduction half-cycle that starts after power-good has exactly one gate pulse, of 623 to 698 ns. The delays still fall by about 0.1 ns from the third cycle to the ninth while VOUT recovers. VOUT first drops by 17 mV at ss_cold and 35 mV at ss_hot and then settles with a time constant of 2.3 to 2.7 cycles, towards about 4.145 V at ss_cold and 4.10 V at ss_hot. Four cycles also met the comparison, but only with two turn-offs a side. Run side by side with ngspice on the decks that `signoff sim` wrote, the 5 cycles took 169 s of CPU at ss_cold and 136 s at ss_hot, against 273 s and 204 s for the 9 cycles.
 
 Comparator deck time spent before the ramps
@@ -412,6 +423,44 @@ The deck now takes 20278 time points at tt instead of 26583. In two pairs of run
 Offset bench on fast ramps with the detector's clock pin as its load
 --------------------------------------------------------------------
 The offset bench now loads the comparator's output with a capacitor in place of the extracted detector, and it takes the LSB from two 0.8 V/us ramps in one transient in place of two 50 mV/us ramps. The capacitor stands for the detector's clock pin. Its clock inverter and the 13.8 fF of extracted wiring on CLK take 76.6 fC over a full fall from VOUT at ss_cold, which is 20 fF (15.7 fF over the first half of the fall). With 20 fF in place of the detector, every trip of the 30 samples at ss_cold moved by under 0.003 mV, and veff0 fell by 0.08 mV on every sample. At ss_hot veff0 fell by 0.06 mV and at ff_cold by 0.13 mV. That shift is not the capacitance: on the sample without mismatch at ss_cold, 10, 20 and 30 fF give 16.04, 16.07 and 16.09 mV against 16.15 mV with the detector, and the gate falls 12 ps later without it. The difference comes from the detector's input pair, which kicks the switch node through the bench source's 0.5 ohm when its tail turns on after the trip, and veff0 reads that node at the gate's fall.
+
+Every sample at ss_cold is listed below in mV, LSB in mV and margin in LSB: trip0, trip15 and veff0 of the bench as it stood and with the pin capacitance alone (slow-ramp trips), and the LSB and margin of the bench as it stood and of the final bench.
+
+=======  ========  ========  =========  =========  ========  ========  ========  ========  ==========  ==========
+Sample   trip0     trip0     trip15     trip15     veff0     veff0     LSB       LSB       margin      margin
+         before    pin       before     pin        before    pin       before    after     before      after
+=======  ========  ========  =========  =========  ========  ========  ========  ========  ==========  ==========
+1        -0.853    -0.852    -70.153    -70.151    14.034    13.954    4.6200    4.5906    11.962      11.961
+2        3.963     3.964     -64.241    -64.240    19.859    19.781    4.5469    4.5189    10.633      10.623
+3        9.133     9.134     -59.030    -59.030    24.471    24.395    4.5442    4.5211    9.615       9.605
+4        -7.644    -7.643    -74.662    -74.660    7.796     7.714     4.4679    4.4397    13.255      13.263
+5        5.660     5.662     -64.219    -64.216    20.800    20.722    4.6586    4.6368    10.535      10.531
+6        12.065    12.066    -57.654    -57.652    27.660    27.584    4.6479    4.6247    9.049       9.036
+7        8.813     8.814     -61.321    -61.320    23.703    23.625    4.6756    4.6450    9.931       9.914
+8        2.889     2.889     -65.835    -65.832    18.047    17.968    4.5816    4.5498    11.061      11.051
+9        -4.135    -4.135    -70.945    -70.944    10.955    10.874    4.4540    4.4280    12.540      12.544
+10       -5.745    -5.744    -72.070    -72.069    9.512     9.431     4.4216    4.3963    12.849      12.855
+11       3.840     3.841     -64.669    -64.668    19.067    18.989    4.5673    4.5388    10.825      10.816
+12       4.279     4.280     -64.478    -64.477    19.484    19.405    4.5838    4.5548    10.749      10.740
+13       10.577    10.578    -57.517    -57.515    26.136    26.058    4.5396    4.5109    9.243       9.224
+14       -6.082    -6.081    -73.684    -73.683    9.394     9.313     4.5068    4.4785    12.916      12.921
+15       5.492     5.493     -65.716    -65.714    20.477    20.398    4.7472    4.7163    10.687      10.675
+16       2.775     2.776     -65.455    -65.454    17.900    17.820    4.5486    4.5203    11.065      11.058
+17       -8.767    -8.766    -77.400    -77.399    6.304     6.222     4.5756    4.5460    13.622      13.631
+18       -1.014    -1.012    -69.215    -69.214    14.423    14.342    4.5467    4.5176    11.828      11.825
+19       0.013     0.014     -68.597    -68.596    14.797    14.717    4.5740    4.5459    11.765      11.763
+20       1.728     1.729     -67.403    -67.402    16.722    16.642    4.6087    4.5770    11.372      11.364
+21       1.803     1.804     -65.690    -65.688    17.083    17.003    4.4995    4.4711    11.203      11.197
+22       -0.364    -0.363    -69.572    -69.570    14.844    14.764    4.6139    4.5881    11.783      11.782
+23       -4.137    -4.136    -71.512    -71.511    11.714    11.634    4.4917    4.4615    12.392      12.393
+24       -1.957    -1.957    -69.205    -69.204    13.139    13.060    4.4832    4.4539    12.069      12.068
+25       7.353     7.353     -61.867    -61.865    22.982    22.905    4.6146    4.5851    10.020      10.005
+26       0.101     0.103     -69.236    -69.234    15.090    15.010    4.6224    4.5929    11.736      11.732
+27       -3.800    -3.799    -69.326    -69.324    11.435    11.355    4.3684    4.3398    12.382      12.384
+28       4.936     4.937     -64.064    -64.062    20.452    20.373    4.6001    4.5737    10.554      10.546
+29       2.203     2.204     -66.152    -66.151    17.422    17.343    4.5570    4.5231    11.177      11.166
+30       3.940     3.941     -65.943    -65.941    19.525    19.447    4.6589    4.6352    10.809      10.805
+=======  ========  ========  =========  =========  ========  ========  ========  ========  ==========  ==========
 
 The code-15 ramp now runs from -200 mV to 0 V and the code-0 ramp from -200 mV to 100 mV, and veff0 is read on the code-0 ramp as before. The comparator's delay puts every trip 13.9 to 15.4 mV further up the fast ramp, a little more at code 15 than at code 0. As a result the LSB reads low by 0.47 to 0.75% at ss_cold, 0.66 to 0.74% at ss_hot and 1.08 to 1.26% at ff_cold. The margin moves by at most 0.03 LSB at any corner, and the worst sample at ss_cold goes from 9.049 to 9.036 LSB. With the MSB switch gates tied to VSS (the dac_msb_gate patch on the comparator's schematic), both benches fail the margin on the same 20 of the 30 samples at ss_cold. Every faulted trip stays inside its ramp, with code 0 at -36.5 to -19.6 mV on the fast ramp. The figures come from `signoff sim signoff/rectifier.toml offset --corner C --samples 30 -j 1` on both decks, with the two decks run side by side on one machine at every corner but ff_cold, whose two runs each shared the machine with another offset run. The CPU is user time for the whole command divided by the samples. A single run without mismatch at tt (`--samples 0`) took 14.5 s before and 7.5 s after.
 
