@@ -545,7 +545,6 @@ def write(arguments):
 
     # 500 kHz
     text += ["## 500 kHz", ""]
-    codes_500k = [row["value"] for row in values if row["row"] == "pce_500k"]
     text.append(
         "The pce_500k row reads the model at 500 kHz, fitted to the block decks of the tt run at 200 kHz, at the codes where "
         "the calibration's rule freezes: each side steps up from code 0 while its switch node still lies above 0 V as its gate "
@@ -566,7 +565,7 @@ def write(arguments):
                 rows.append(["transistors, calibrated by the logic", "failed", "", "", row.get("reason", "")])
     if rows:
         text += [table(["PCE at tt, 500 kHz", "PCE (%)", "Frozen codes", "Cycles from power-good to frozen, later side", "Source"], rows), ""]
-    if not codes_500k:
+    if rule_500k is None:
         missing.append("The pce_500k row has no value in that run.")
 
     # start-up

@@ -4,6 +4,8 @@ import os
 import sys
 import time
 
+from measure.ngspice import stat_fields
+
 POLL_S = 1.0
 LOG_NAME = "command.log"
 
@@ -11,8 +13,7 @@ LOG_NAME = "command.log"
 def running(pid):
     """True while process pid exists and is not a zombie."""
     try:
-        with open(f"/proc/{pid}/stat") as handle:
-            return handle.read().rsplit(")", 1)[1].split()[0] != "Z"
+        return stat_fields(pid)[0] != "Z"
     except (OSError, IndexError):
         return False
 

@@ -80,11 +80,16 @@ def last_reference(log_path):
     return None
 
 
+def stat_fields(pid):
+    """The fields of /proc/PID/stat after the command name, from the state on; OSError if it is gone."""
+    with open(f"/proc/{pid}/stat") as handle:
+        return handle.read().rsplit(")", 1)[1].split()
+
+
 def process_cpu(pid):
     """CPU seconds of a running process, from /proc, or 0 where it cannot be read."""
     try:
-        with open(f"/proc/{pid}/stat") as handle:
-            fields = handle.read().rsplit(")", 1)[1].split()
+        fields = stat_fields(pid)
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
     except (OSError, IndexError, ValueError):
         return 0.0
