@@ -281,7 +281,7 @@ The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench'
 
 bypass=1 would have saved 17% of the whole-circuit CPU, about 6 CPU-minutes here and 11 on the slower machine, and was not taken, because one gate edge moved by 2.33 ns against the converged reference (design notes, "Solver settings under a tolerance").
 
-The whole of .ci/run took 15.9 minutes of wall time (952 s) and 75.7 CPU-minutes (75 min 1 s user, 41 s system) on this machine in the CI run of 20 December 2026, with at most 5.9 GB of the 23.5 GB in use. The last landing took 52.5 minutes and 274 CPU-minutes on the machine where it landed, and 30.6 minutes and 158 CPU-minutes on another machine of the same kind. Scaled by the yardstick, or by the whole-circuit deck's CPU a cycle (about 1.8 times this machine's), this run would take about 135 to 140 CPU-minutes on the slower machine, at the edge of the 140 that keep a 2-core machine within about 80 minutes. The next savings, each judged as the design notes describe, are bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns, and fewer settling cycles in the logic before it calibrates, a design choice judged by cal_code and PCE at every corner that would shorten every whole-circuit run by a cycle for each cycle saved.
+The whole of .ci/run took 15.9 minutes of wall time (952 s) and 75.7 CPU-minutes (75 min 1 s user, 41 s system) on this machine in the CI run of 20 December 2026, with at most 5.9 GB of the 23.5 GB in use. A second run of .ci/run, on a clean clone of 23ceb74 (the same benches, a helper shared by the progress follower and the CPU reader, and documents) beside the project, so that the lock was compared too, took 17.4 minutes (1044 s) and 84.4 CPU-minutes on the same machine with the same figures, so the CPU time of one commit moves by about 10% from run to run here. The last landing took 52.5 minutes and 274 CPU-minutes on the machine where it landed, and 30.6 minutes and 158 CPU-minutes on another machine of the same kind. Scaled by the yardstick, or by the whole-circuit deck's CPU a cycle (about 1.8 times this machine's), this run would take about 135 to 140 CPU-minutes on the slower machine, at the edge of the 140 that keep a 2-core machine within about 80 minutes. The next savings, each judged as the design notes describe, are bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns, and fewer settling cycles in the logic before it calibrates, a design choice judged by cal_code and PCE at every corner that would shorten every whole-circuit run by a cycle for each cycle saved.
 
 | Step | Wall time |
 |---|---|
