@@ -13,7 +13,7 @@ RSUPPLY supply VOUT 0.1
 VRAIL vdd 0 {vdd}
 IBENCH vdd ibias 10u
 RBENCH vdd ibias 10Meg
-XBIAS ibias enable ib1 ib2 ibpg VOUT 0 bias
+XBIAS ibias enable ib1 ib2 ibpg ibreg ibcl VOUT 0 bias
 
 * enable, low for the first 50 ns to reset the latch and arm flag
 VENABLE enable_source 0 PWL(0 0 50n 0 52n {vout})

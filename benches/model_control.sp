@@ -27,7 +27,7 @@ VREFS REFS 0 1.2
 RREF REFS REF 10k
 
 XCONTROL AC1 AC2 GN1 GN2 S1 S2 VOUT 0 IBIAS REF VDD
-+ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L control
++ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L PG IBREG IBCL control
 
 * code 0 through kit buffers
 VCODE CODE 0 0
@@ -47,14 +47,14 @@ XRL1 LATE1_L 0 0 VDD VDD LATE1_B sky130_fd_sc_hd__buf_2
 XRL2 LATE2_L 0 0 VDD VDD LATE2_B sky130_fd_sc_hd__buf_2
 
 .control
-save i(VOUTS) i(VDDS) i(VREFS) v(VDDS) v(REFS) v(XCONTROL.PG) v(GN1) v(GN2)
+save i(VOUTS) i(VDDS) i(VREFS) v(VDDS) v(REFS) v(PG) v(GN1) v(GN2)
 tran 10n 20u 0 20n
 
 * average once settled
 meas tran supply avg i(VOUTS) from=15u to=20u
 meas tran rail avg i(VDDS) from=15u to=20u
 meas tran reference avg i(VREFS) from=15u to=20u
-meas tran pgmin min v(XCONTROL.PG) from=12u to=20u
+meas tran pgmin min v(PG) from=12u to=20u
 meas tran gatemax max v(GN1) from=12u to=20u
 meas tran gate2max max v(GN2) from=12u to=20u
 

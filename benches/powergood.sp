@@ -9,7 +9,7 @@ VDD VDD 0 {vdd}
 * bias block from the logic rail
 IBIAS VDD IBIAS 10u
 RBIAS VDD IBIAS 10meg
-XBIAS IBIAS PG IB1 IB2 IBPG VOUTB 0 bias
+XBIAS IBIAS PG IB1 IB2 IBPG IBREG IBCL VOUTB 0 bias
 * comparator bias inputs
 XIB1 IB1 IB1 VOUTB VOUTB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=5 ad=5 as=5 pd=30 ps=30
 XIB2 IB2 IB2 VOUTB VOUTB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=5 ad=5 as=5 pd=30 ps=30

@@ -27,7 +27,7 @@ VREFS REFS 0 1.2
 RREF REFS REF 10k
 
 XCONTROL AC1 AC2 GN1 GN2 S1 S2 VOUT 0 IBIAS REF VDD
-+ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L control
++ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L PG IBREG IBCL control
 
 * codes 15, 0 from 45 us, 15 again from 75 us, through kit buffers
 VCODE CODE 0 PWL(0 {vdd} 45u {vdd} 45.1u 0 75u 0 75.1u {vdd})
@@ -47,14 +47,14 @@ XRL1 LATE1_L 0 0 VDD VDD LATE1_B sky130_fd_sc_hd__buf_2
 XRL2 LATE2_L 0 0 VDD VDD LATE2_B sky130_fd_sc_hd__buf_2
 
 .control
-save i(VOUTS) v(XCONTROL.PG) v(GN1) v(GN2)
+save i(VOUTS) v(PG) v(GN1) v(GN2)
 tran 10n 115u 0 20n
 
 * average each state after it settles
 meas tran low15 avg i(VOUTS) from=25u to=45u
 meas tran low0 avg i(VOUTS) from=55u to=75u
 meas tran high15 avg i(VOUTS) from=95u to=115u
-meas tran pgmin min v(XCONTROL.PG) from=20u to=115u
+meas tran pgmin min v(PG) from=20u to=115u
 meas tran gatemax max v(GN1) from=20u to=80u
 meas tran gate2max max v(GN2) from=20u to=80u
 

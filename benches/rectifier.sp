@@ -43,7 +43,10 @@ VREFS REFS 0 1.2
 RREF REFS REF 10k
 
 XDUT AC1 AC2 VOUT S1 S2 0 IBIAS REF VDD
-+ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L rectifier
++ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L 0 VREG rectifier
+
+* raw-output mode, regulator off
+CVREG VREG 0 1u
 
 * logic input pins
 * Each input drives one cell of the routed logic, so it is loaded by that
@@ -91,13 +94,13 @@ XB20 A20 0 0 VDD VDD C2B0 sky130_fd_sc_hd__buf_2
 
 .control
 save v(AC1) v(AC2) i(VM1) i(VM2) v(VOUT) v(VDDS) i(VDDS) v(REFS) i(VREFS) i(VS1) i(VS2)
-+ v(XDUT.GN1) v(XDUT.GN2) v(XDUT.XCONTROL.PG) v(F1) v(F2)
++ v(XDUT.GN1) v(XDUT.GN2) v(XDUT.PG) v(F1) v(F2)
 + v(XDUT.XCONTROL.XSIDE1.XDETECTOR.RST) v(XDUT.XCONTROL.XSIDE2.XDETECTOR.RST)
 + v(C1B0) v(C1B1) v(C1B2) v(C1B3) v(C2B0) v(C2B1) v(C2B2) v(C2B3)
 tran 5n $&tstop 0 10n
 set filetype = binary
 write rectifier.raw v(AC1) v(AC2) i(VM1) i(VM2) v(VOUT) v(VDDS) i(VDDS) v(REFS) i(VREFS) i(VS1) i(VS2)
-+ v(XDUT.GN1) v(XDUT.GN2) v(XDUT.XCONTROL.PG) v(F1) v(F2)
++ v(XDUT.GN1) v(XDUT.GN2) v(XDUT.PG) v(F1) v(F2)
 + v(XDUT.XCONTROL.XSIDE1.XDETECTOR.RST) v(XDUT.XCONTROL.XSIDE2.XDETECTOR.RST)
 + v(C1B0) v(C1B1) v(C1B2) v(C1B3) v(C2B0) v(C2B1) v(C2B2) v(C2B3)
 .endc

@@ -60,7 +60,10 @@ VREFS REFS 0 PWL(0 2.4 1u 2.4 1.02u 1.2)
 RREF REFS REF 10k
 
 XDUT AC1 AC2 VOUT S1 S2 0 IBIAS REF VDD
-+ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L rectifier
++ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L 0 VREG rectifier
+
+* raw-output mode, regulator off
+CVREG VREG 0 1u
 
 * codes held at zero through kit buffers
 VCODE CODE 0 0

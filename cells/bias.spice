@@ -1,5 +1,5 @@
 * bias
-.subckt bias IBIAS EN IB1 IB2 IBPG VOUT VSS
+.subckt bias IBIAS EN IB1 IB2 IBPG IBREG IBCL VOUT VSS
 
 * input diode
 * L = 4 um so the outputs, at about VOUT - 1.5 V, stay within a few percent
@@ -15,4 +15,15 @@ XMEN2 IB2 EN drain2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 * power-good output, always on
 * matched to the diode
 XMOUTPG IBPG IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+
+* regulator output, always on
+* matched to the diode, the regulator switches it off itself
+XMOUTREG IBREG IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+
+* clamp output, always on, a quarter
+* four diode units in series, so that the ratio holds without a narrow device
+XMOUTCL1 IBCL IBIAS stack1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMOUTCL2 stack1 IBIAS stack2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMOUTCL3 stack2 IBIAS stack3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMOUTCL4 stack3 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 .ends

@@ -1,8 +1,8 @@
 * rectifier control
 .subckt control AC1 AC2 GN1 GN2 S1 S2 VOUT VSS IBIAS REF VDD
-+ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L
++ C1B0 C1B1 C1B2 C1B3 C2B0 C2B1 C2B2 C2B3 LATE1_L LATE2_L Q1_L PG_L PG IBREG IBCL
 
-Xbias IBIAS PG IB1 IB2 IBPG VOUT VSS bias
+Xbias IBIAS PG IB1 IB2 IBPG IBREG IBCL VOUT VSS bias
 Xpowergood VOUT REF IBPG PG VSS powergood
 
 * side 1 and side 2

@@ -30,6 +30,11 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_HEADER = ["corner", "kind", "fin_khz", "code1", "code2", "pce_pct", "vce_pct", "reverse_pct", "diode_ns"]
 MODEL_KINDS = ("code", "frequency", "ideal", "frozen", "transistor")
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
+REGULATOR_SUPPLIES = (3.8, 4.5, 5.25)
+SURGE_SHOWN_FROM_S = 2e-6
+REGULATOR_LOADS_MA = (0.1, 5.0, 20.0)
+LOOPS = (("loop_light.raw", "voltage loop, 0.1 mA"), ("loop_full.raw", "voltage loop, 20 mA"),
+         ("loop_limit.raw", "current limit, 33 ohm"))
 FIGURE_SIZE = (8, 4.5)
 FIGURE_DPI = 100
 
@@ -41,7 +46,7 @@ PINS = {
     "S2": ("analog", "ground", "Source of the side 2 NMOS switch and its comparator's reference input, to ground at the board"),
     "VSS": ("ground", "ground", "Substrate and control ground"),
     "IBIAS": ("input", "VOUT", "Bias current, 10 uA into the pin"),
-    "REF": ("input", "VOUT", "Power-good reference, 1.2 V through 10 kohm"),
+    "REF": ("input", "VOUT", "Reference of power-good, the clamp and the regulator, 1.2 V through 10 kohm"),
     "VDD": ("supply", "VDD", "1.8 V logic rail of the level shifters"),
     "C1B": ("input", "VDD", "Offset code of the side 1 comparator, bit 0 the LSB"),
     "C2B": ("input", "VDD", "Offset code of the side 2 comparator, bit 0 the LSB"),
@@ -49,6 +54,8 @@ PINS = {
     "LATE2_L": ("output", "VDD", "Side 2 detector: high if the switch still carried reverse current at turn-off"),
     "Q1_L": ("output", "VDD", "Side 1 comparator output, one rising edge a cycle, the calibration clock"),
     "PG_L": ("output", "VDD", "Power-good, high from 2.7 V rising to 2.4 V falling on VOUT"),
+    "REGEN": ("input", "VDD", "Mode: low for the raw output on VOUT alone, high to run the 3.3 V regulator once power-good is high"),
+    "VREG": ("output", "VREG", "Regulated 3.3 V for up to 20 mA, to a 1 uF ceramic capacitor, at 0 V while the regulator is off"),
 }
 
 
@@ -167,6 +174,30 @@ def startup_raw(folder):
     return (plain or found or [None])[0]
 
 
+def bench_files(folder, bench, filename):
+    """{corner: path} of a file that each corner's run of a bench left under the last signoff run."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", filename))):
+        corner = os.path.basename(os.path.dirname(path)).split("_fin")[0]
+        if corner in CORNER_COLOURS:
+            found[corner] = path
+    return found
+
+
+def printed(path, name):
+    """Every value that a run's log printed as "name = number", in order."""
+    numbers = []
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            match = re.match(rf"^\s*{name}\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    numbers.append(float(match.group(1)))
+                except ValueError:
+                    raise DatasheetError(f"{path}: garbled line {line.strip()}") from None
+    return numbers
+
+
 # figures
 
 def new_figure(rows=1, columns=1, sharey=False):
@@ -250,7 +281,7 @@ def figure_startup(path, vectors, run_name, drawn):
     rail = float(np.max(vectors["v(vdds)"]))
     top, bottom = axes[0][0], axes[1][0]
     top.plot(time, vectors["v(vout)"], label="VOUT")
-    top.plot(time, vectors["v(xdut.xcontrol.pg)"], label="power-good (VOUT domain)")
+    top.plot(time, vectors["v(xdut.pg)"], label="power-good (VOUT domain)")
     top.set_ylabel("V")
     top.legend(fontsize=7, loc="lower right")
     top.grid(True, alpha=0.3)
@@ -263,6 +294,118 @@ def figure_startup(path, vectors, run_name, drawn):
     bottom.grid(True, alpha=0.3)
     top.set_title("Start-up at tt from VOUT = 0, logic co-simulated")
     save_figure(plt, figure, path, "Start-up", f"transistors, {extracted_text(drawn)}, {run_name}")
+
+
+def figure_regulation(path, logs, run_name):
+    corners = [corner for corner in CORNER_COLOURS if corner in logs]
+    plt, figure, axes = new_figure(1, len(corners), sharey=True)
+    for axis, corner in zip(axes[0], corners):
+        numbers = printed(logs[corner], "vreg_v")
+        if len(numbers) != 2 * len(REGULATOR_SUPPLIES) * len(REGULATOR_LOADS_MA):
+            raise DatasheetError(f"{logs[corner]}: {len(numbers)} vreg_v lines, expected "
+                                 f"{2 * len(REGULATOR_SUPPLIES) * len(REGULATOR_LOADS_MA)}")
+        for index, supply in enumerate(REGULATOR_SUPPLIES):
+            pairs = numbers[2 * index * len(REGULATOR_LOADS_MA):2 * (index + 1) * len(REGULATOR_LOADS_MA)]
+            lows, highs = pairs[0::2], pairs[1::2]
+            axis.plot(REGULATOR_LOADS_MA, lows, marker="o", label=f"VOUT {supply} V, lowest")
+            axis.plot(REGULATOR_LOADS_MA, highs, marker="x", linestyle=":", color=axis.lines[-1].get_color())
+        axis.axhline(3.2, color="0.5", linewidth=0.8)
+        axis.axhline(3.4, color="0.5", linewidth=0.8)
+        axis.set_title(corner)
+        axis.set_xlabel("load (mA)")
+        axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("VREG, lowest and highest over the ripple (V)")
+    axes[0][0].legend(fontsize=7)
+    save_figure(plt, figure, path, "VREG against load and VOUT", f"schematic, 50 mV peak to peak of 400 kHz on VOUT, {run_name}")
+
+
+def figure_loops(path, logs, raws, run_name):
+    plt, figure, axes = new_figure(1, len(LOOPS))
+    for axis, (index, (filename, title)) in zip(axes[0], enumerate(LOOPS)):
+        margins = {corner: printed(logs[corner], "phase_margin_deg") for corner in logs if filename in raws.get(corner, {})}
+        margins = {corner: numbers[index] for corner, numbers in margins.items() if len(numbers) == len(LOOPS)}
+        if not margins:
+            raise DatasheetError(f"no regulator_loop run printed all {len(LOOPS)} phase margins")
+        corner = min(margins, key=margins.get)
+        vectors = raw.read(raws[corner][filename])
+        frequency = np.real(vectors["frequency"])
+        axis.semilogx(frequency, np.real(vectors["gain_db"]), color="tab:blue", label="gain")
+        axis.set_ylabel("loop gain (dB)")
+        twin = axis.twinx()
+        twin.semilogx(frequency, np.real(vectors["phase_deg"]), color="tab:red", label="phase")
+        twin.set_ylabel("phase (degrees)")
+        axis.axhline(0, color="0.5", linewidth=0.8)
+        axis.set_title(f"{title}\n{corner}, phase margin {margins[corner]:.1f} degrees", fontsize=8)
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, alpha=0.3)
+    save_figure(plt, figure, path, "Regulator loop gain", f"schematic, 1 uF and 10 mohm on VREG, worst corner of each loop, {run_name}")
+
+
+def figure_step(path, raws, run_name):
+    plt, figure, axes = new_figure(2, 1)
+    top, bottom = axes[0][0], axes[1][0]
+    for corner, filename in raws.items():
+        vectors = raw.read(filename)
+        time = vectors["time"] * 1e6
+        top.plot(time, vectors["v(vreg)"], color=CORNER_COLOURS[corner], label=corner)
+        bottom.plot(time, vectors["i(vam)"] * 1e3, color=CORNER_COLOURS[corner])
+    top.set_ylabel("VREG (V)")
+    top.legend(fontsize=7)
+    top.grid(True, alpha=0.3)
+    bottom.set_ylabel("load (mA)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True, alpha=0.3)
+    top.set_title("Load step from 0.1 to 20 mA and back, VOUT at the corner's level")
+    save_figure(plt, figure, path, "Load step", f"schematic, {run_name}")
+
+
+def figure_regulated(path, vectors, run_name, drawn):
+    plt, figure, axes = new_figure(2, 1)
+    time = vectors["time"] * 1e6
+    rail = float(np.max(vectors["v(vdds)"]))
+    top, bottom = axes[0][0], axes[1][0]
+    top.plot(time, vectors["v(vout)"], label="VOUT")
+    top.plot(time, vectors["v(vreg)"], label="VREG")
+    top.plot(time, vectors["v(xdut.pg)"], label="power-good (VOUT domain)")
+    top.axhspan(3.2, 3.4, color="0.85")
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="lower right")
+    top.grid(True, alpha=0.3)
+    for side, style in ((1, "-"), (2, "--")):
+        bottom.step(time, code_of(vectors, side, rail), where="post", linestyle=style, label=f"code {side}")
+    bottom.yaxis.get_major_locator().set_params(integer=True)
+    bottom.set_xlabel("time from coil on (us)")
+    bottom.set_ylabel("code")
+    bottom.legend(fontsize=7)
+    bottom.grid(True, alpha=0.3)
+    top.set_title("Regulated start-up at tt from VOUT = 0, REGEN high, 165 ohm on VREG")
+    save_figure(plt, figure, path, "Regulated start-up", f"transistors, {extracted_text(drawn)}, {run_name}")
+
+
+def figure_surge(path, raws, run_name, drawn):
+    plt, figure, axes = new_figure(2, len(raws), sharey="row")
+    for column, (corner, filename) in enumerate(raws.items()):
+        vectors = raw.read(filename)
+        # Leave out the start, which runs on the body diodes before power-good.
+        shown = vectors["time"] >= SURGE_SHOWN_FROM_S
+        vectors = {name: vector[shown] for name, vector in vectors.items()}
+        time = vectors["time"] * 1e6
+        vout = vectors["v(vout)"]
+        lower = np.minimum(vectors["v(ac1)"], vectors["v(ac2)"])
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(time, vout, label="VOUT")
+        top.plot(time, np.maximum(vout, vout - lower), linewidth=0.6, label="stress, VOUT less the lower switch node")
+        top.axhline(5.5, color="0.5", linewidth=0.8)
+        top.set_title(corner)
+        top.grid(True, alpha=0.3)
+        bottom.plot(time, vectors["i(vclamp)"] * 1e3, color="tab:red", linewidth=0.6)
+        bottom.set_xlabel("time (us)")
+        bottom.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("V")
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    axes[1][0].set_ylabel("clamp current (mA)")
+    figure.suptitle("Open-circuit peak stepped to 6.2 V for 10 cycles, codes held")
+    save_figure(plt, figure, path, "Surge", f"transistors, {extracted_text(drawn)}, {run_name}")
 
 
 def figure_offsets(path, trim_rows, trim_name):
@@ -425,7 +568,8 @@ def write(arguments):
     missing = []
 
     # figures
-    pictures = {name: os.path.join(folder, f"datasheet_{name}.png") for name in ("pce_frequency", "code", "startup", "offsets")}
+    pictures = {name: os.path.join(folder, f"datasheet_{name}.png")
+                for name in ("pce_frequency", "code", "startup", "offsets", "regulated", "regulation", "loops", "step", "surge")}
     for path in pictures.values():
         if os.path.exists(path):
             os.remove(path)
@@ -587,6 +731,97 @@ def write(arguments):
         if startup_cycles is not None and freeze is not None:
             sentence += f", power-good rose {fmt(startup_cycles, 3)} cycles after coil on and the codes froze {fmt(freeze, 3)} cycles after it"
         text += [sentence + ".", ""]
+
+    # regulated output
+    text += ["## Regulated output", ""]
+    text.append(
+        "With REGEN high, the regulator takes VOUT down to 3.3 V on VREG for up to 20 mA once power-good is high. A 600 um PMOS "
+        "pass device is driven by an error amplifier in the VOUT domain, which compares a divider of VREG with REF, and a current "
+        "limit charges the 1 uF on VREG after power-good. The output pole on VREG is the dominant pole of the voltage loop, so VREG "
+        "needs its 1 uF ceramic capacitor. With REGEN low the regulator is off, draws under 1 uA and leaves VREG at 0 V, and the "
+        "rectifier's own rows hold on VOUT.")
+    text.append("")
+    regulator_logs = bench_files(RUN_FOLDER, "regulator", "run.log")
+    loop_logs = bench_files(RUN_FOLDER, "regulator_loop", "run.log")
+    loop_raws = {}
+    for name, _ in LOOPS:
+        for corner, path in bench_files(RUN_FOLDER, "regulator_loop", name).items():
+            loop_raws.setdefault(corner, {})[name] = path
+    step_raws = bench_files(RUN_FOLDER, "regulator", "regulator_step.raw")
+    regulated_raws = bench_files(RUN_FOLDER, "regulated", "regulated.raw")
+    regulated_logs = bench_files(RUN_FOLDER, "regulated", "post.log")
+    if regulated_raws.get("tt"):
+        print(f"reading {regulated_raws['tt']}", flush=True)
+        figure_regulated(pictures["regulated"], raw.read(regulated_raws["tt"]), run_name, drawn)
+        text += [f"![regulated start-up]({os.path.basename(pictures['regulated'])})", ""]
+        log = regulated_logs.get("tt")
+        if log:
+            found = {name: printed(log, name) for name in ("in_band_cycles", "vout_min_after_pg_v", "efficiency_pct", "vreg_v", "final_code")}
+            if all(found.values()):
+                text += [f"In the tt run from coil on, VREG entered its band {fmt(found['in_band_cycles'][0], 3)} cycles after coil on, "
+                         f"VOUT stayed above {fmt(found['vout_min_after_pg_v'][0], 3)} V after power-good, the codes froze at "
+                         f"{fmt(found['final_code'][0])} and {fmt(found['final_code'][1])}, and VREG lay between "
+                         f"{fmt(min(found['vreg_v']), 5)} and {fmt(max(found['vreg_v']), 5)} V over the last {CYCLES_MEASURED} cycles, "
+                         f"with {fmt(found['efficiency_pct'][0], 4)}% of the input power delivered at VREG.", ""]
+    else:
+        missing.append("The regulated start-up figure is not drawn, because the last signoff run left no tt regulated.raw.")
+    rows = []
+    for corner in CORNER_COLOURS:
+        log = regulator_logs.get(corner)
+        if not log:
+            continue
+        numbers = {name: printed(log, name) for name in ("dropout_v", "ilimit_ma", "ilimit_short_ma", "iq_on_ua", "iq_off_ua", "step_drop_mv")}
+        margins = printed(loop_logs[corner], "phase_margin_deg") if corner in loop_logs else []
+        rows.append([corner] + [fmt(values_[0], 4) if values_ else "" for values_ in numbers.values()]
+                    + [", ".join(fmt(margin, 3) for margin in margins)])
+    if rows:
+        text += [table(["Corner", "Dropout at 20 mA (V)", "Current limit, 33 ohm (mA)", "Into a short (mA)", "Quiescent, on (uA)",
+                        "Off (uA)", "Load step drop (mV)", "Phase margins, 0.1 mA, 20 mA, limit (degrees)"], rows), ""]
+        text += ["Dropout is VOUT less VREG where VREG has fallen 100 mV below its value at 3.8 V. The quiescent current is taken at "
+                 "5.25 V with no load, and the off current with power-good low.", ""]
+    if regulator_logs:
+        figure_regulation(pictures["regulation"], regulator_logs, run_name)
+        text += [f"![VREG against load]({os.path.basename(pictures['regulation'])})", ""]
+    else:
+        missing.append("The regulation figure is not drawn, because the last signoff run left no regulator run.")
+    if loop_logs:
+        figure_loops(pictures["loops"], loop_logs, loop_raws, run_name)
+        text += [f"![loop gain]({os.path.basename(pictures['loops'])})", ""]
+    else:
+        missing.append("The loop-gain figure is not drawn, because the last signoff run left no regulator_loop run.")
+    if step_raws:
+        figure_step(pictures["step"], step_raws, run_name)
+        text += [f"![load step]({os.path.basename(pictures['step'])})", ""]
+    else:
+        missing.append("The load-step figure is not drawn, because the last signoff run left no regulator_step.raw.")
+
+    # clamp
+    text += ["## Over-voltage clamp", ""]
+    text.append(
+        "The clamp keeps the bridge's gate stress, the largest of VOUT and VOUT less the lower switch node, within the 5.5 V for "
+        "which the g5v0d10v5 models are valid when the coil's open-circuit peak rises to 6.2 V. A comparator with hysteresis on a "
+        "divider of VOUT against REF turns a wide NMOS shunt from VOUT to VSS on from 5.2 V. It is biased whenever the 10 uA bias "
+        "current flows, so it acts before power-good too, in both modes.")
+    text.append("")
+    leak_logs = bench_files(RUN_FOLDER, "clamp_leak", "run.log")
+    surge_logs = bench_files(RUN_FOLDER, "surge", "run.log")
+    surge_raws = bench_files(RUN_FOLDER, "surge", "surge.raw")
+    rows = []
+    for corner in CORNER_COLOURS:
+        if corner not in leak_logs and corner not in surge_logs:
+            continue
+        leak = {name: printed(leak_logs[corner], name) if corner in leak_logs else [] for name in ("leak_ua", "trip_v", "release_v")}
+        surge = {name: printed(surge_logs[corner], name) if corner in surge_logs else []
+                 for name in ("stress_v", "vout_max_v", "clamp_peak_ma", "clamp_avg_ma")}
+        rows.append([corner] + [fmt(numbers[0], 4) if numbers else "" for numbers in list(leak.values()) + list(surge.values())])
+    if rows:
+        text += [table(["Corner", "Leakage at 5.1 V (uA)", "Trip (V)", "Release (V)", "Surge stress (V)", "Highest VOUT (V)",
+                        "Clamp peak (mA)", "Clamp mean over the surge (mA)"], rows), ""]
+    if surge_raws:
+        figure_surge(pictures["surge"], surge_raws, run_name, drawn)
+        text += [f"![surge]({os.path.basename(pictures['surge'])})", ""]
+    else:
+        missing.append("The surge figure is not drawn, because the last signoff run left no surge.raw.")
 
     # calibration
     text += ["## Calibration", ""]

@@ -492,3 +492,23 @@ The code-15 ramp now runs from -200 mV to 0 V and the code-0 ramp from -200 mV t
      - 9.4 s
      - 9.977 LSB
      - 9.947 LSB
+
+Current-limit loop without a dominant pole
+------------------------------------------
+The regulator's current limit compares a sense device, one tenth of a pass finger, with 80 uA from the bias block, and the excess lowers the bound on the gate driver's current, so that the pass gate rises. This loop does not pass through the 1 uF on VREG. Its slowest node is the pass gate itself, where 59 kohm meets about 0.5 pF, and the sense and bound mirrors add lag at higher frequencies. With the excess taken straight to the bound, the loop in limit (VREG on 33 ohm) crossed unity at 10.6 to 23 MHz with 4.9 degrees of phase margin at tt, 21 at ss_cold, 32 at ss_hot and 6.6 at ff_cold (`signoff sim signoff/rectifier.toml regulator_loop` with tests/faults/regulator_compensation.patch applied to a copy). A 1 Mohm and 3.2 pF filter now lies between the sense node and the device that takes the excess, which puts a 50 kHz pole well below the gate pole. The limit loop then crosses at 0.26 to 1.3 MHz with 71 to 95 degrees of phase margin, and the voltage loop, which does not pass through the filter, keeps 75 to 88 degrees at 20 mA (the same command on the sources, all four corners). The planted fault takes the capacitor out again.
+
+Current sense reading high in dropout
+-------------------------------------
+In the first cut the sense device's drain sat at a fixed level while the pass device's drain sat at VREG. At VOUT = 3.8 V and 20 mA the pass device is in triode, so the sense device read about twice its share, the limit acted at 20 mA and VREG fell to 3.16 V at ff_cold (regulator bench). A PMOS cascode whose gate follows a replica of VREG now holds the sense drain at VREG, and the lowest VREG at that point is 3.270 V.
+
+Regulator bias switch without headroom at 2.4 V
+-----------------------------------------------
+A series PMOS switch in the IB path took the headroom of the bias input, and at VOUT = 2.4 V, the lowest VOUT with power-good high, IB fell to about 0 V at ss_cold and ff_cold, so the block had no bias. The switch now only closes the input device's diode connection and carries no current, and IB stays above 1 V at 2.4 V.
+
+Clamp slow to let go
+--------------------
+In the first cut of the clamp the surge bench gave a gate stress of 5.454 V at ss_hot with VOUT at 5.265 V, and each pulse of the shunt lasted about 0.65 us and took VOUT from 5.24 V down to 4.90 V (`signoff sim signoff/rectifier.toml surge --corner ss_hot`). The comparator's output node carried the gate of an 8 um by 2 um gain device and was charged from a 2.5 uA tail, so it reached the gain stage's threshold about 300 ns after the tap had crossed REF. It then went on rising to 1.7 V while the tap lay within the hysteresis of a half-size mirror diode, and the shunt let go only once that node had been discharged again. The gain device is now 2 um by 0.5 um, the tail carries 5 uA, the hysteresis diode is a quarter of the mirror's size, and PMOS cascodes with their gates on VSS keep the input pair's drains off the output node. The pair was made 128 um2 a side, because at the first cut's 16 um2 the trip's sigma over mismatch was 31 mV, and its gate then held the tap 7% short of a fast VOUT step, so the capacitive divider has nine MIM squares below the tap in place of ten. The stress is now 5.382 V at ss_hot and 5.360 V at ff_cold, with VOUT at 5.208 and 5.217 V. Each pulse lasts about 250 ns and lets VOUT fall to about 5.09 V. On a 1 mV/us ramp the clamp trips at 5.189 to 5.198 V and lets go 43 to 63 mV lower, and over 30 mismatch samples at each corner every trip lies between 5.164 and 5.214 V with a sigma of 10 mV (`signoff sim signoff/rectifier.toml clamp_leak --corner ss_hot --samples 30`, and likewise at the other corners).
+
+Surge stress before power-good
+------------------------------
+The surge bench holds power-good low for its first microsecond, as the turn-off bench does. Until the comparators start, one side conducts through its body diode with VOUT precharged near its active level, and at ff_cold that alone gave 5.495 V, which no surge causes and no clamp setting changed. The bench therefore takes stress_v from the start of the surge to the end of the run, and prints the first cycle's figure apart as start_stress_v.

@@ -91,7 +91,7 @@ The first cut was read as a designer reads it, from its netlists, benches, measu
 Review of the plan after the specification
 ------------------------------------------
 
-The landed sign-off and the plan for its budget, the drawn control and the regulated output were reviewed in the same way. B2, B3 and B5 concern the regulated output and the clamp, which are not built yet, and stand in signoff/pending with them.
+The landed sign-off and the plan for its budget, the drawn control and the regulated output were reviewed in the same way. B2, B3 and B5 concern the regulated output and the clamp, which were built after this review.
 
 .. list-table::
    :header-rows: 1
@@ -111,12 +111,12 @@ The landed sign-off and the plan for its budget, the drawn control and the regul
      - A clamp on VOUT at 5.6 to 5.75 V lets the gate stress reach 6.2 to 6.35 V under a surge, above the 5.5 V for which the kit's g5v0d10v5 models are valid.
      - high
      - A clamp trip between 5.15 and 5.25 V, a 6.2 V surge, and stress_v judged at ss_hot and ff_cold.
-     - not built: the clamp_stress and clamp_leak rows and the surge bench stand in signoff/pending. The rectifier bench already prints stress_v in normal operation.
+     - clamp_stress row at ss_hot and ff_cold (surge bench, 10 cycles at 6.2 V with the codes held); clamp_leak row at every corner, which also prints the trip and release from a slow ramp; the rectifier bench's stress_v and figures at ff_cold with the clamp in place
    * - B3
      - An enabled regulator charging its 1 uF at its current limit would load the calibration and the measured windows, and a 30-cycle run would measure VREG out of band.
      - medium
-     - The mode input REGEN, low in every rectifier bench, and a regulated bench of about 38 cycles.
-     - not built: the reg_output row and the regulated bench stand in signoff/pending
+     - The mode input REGEN, low in every rectifier bench, and a regulated bench long enough to measure 5 cycles after VREG is in band.
+     - reg_output row at tt (regulated bench, 28 cycles from coil on, which fails if VREG enters its band or a side freezes inside the measured window, and prints the lowest VOUT after power-good); every rectifier row with REGEN low
    * - B4
      - A turn-off delay row sees the detector only as a few femtofarads on Q, so a layout that unbalanced OA and OB, the mechanism of the 8.7 mV offset found in the first detector, would pass.
      - medium
@@ -126,7 +126,7 @@ The landed sign-off and the plan for its budget, the drawn control and the regul
      - The regulator's current limit is a second loop through the pass gate, active for about 20 cycles after every power-good rise, which the voltage loop's phase margin does not cover.
      - medium
      - reg_stability covers every loop, the current limit measured in limit with VREG on 33 ohm.
-     - not built: the reg_stability row and its loop-gain bench stand in signoff/pending
+     - reg_stability row at every corner (regulator_loop bench, Middlebrook's double injection at the pass gate, which fails if a loop has no unity-gain crossing or its operating point is not in regulation or in limit); the regulator_compensation fault
 
 Review of the second budget step
 --------------------------------
@@ -151,7 +151,7 @@ The landing with the driver and detector drawn was read again with its raw files
      - VREG reaches its band about 22 cycles after power-good, so a regulated bench held to 22 cycles would measure VREG out of band, and its locked description named 10 cycles.
      - high
      - The regulated bench is exempt from the 22 cycles and measures the last 5 cycles once VREG is in band. The locked row says so and stands early in the locked file.
-     - not built: the reg_output row and the regulated bench stand in signoff/pending
+     - reg_output row at tt (regulated bench, 28 cycles, VREG in band from about cycle 15)
    * - D3
      - signoff counts jobs, and a rectifier job ran four ngspice processes for its first few minutes, so no -j could keep the runs in flight near the core count.
      - medium

@@ -8,7 +8,7 @@ class RawError(ValueError):
 
 
 def read(path):
-    """Return the first plot of a binary or ASCII raw file as {name: array}."""
+    """Return the first plot of a binary or ASCII raw file as {name: array}, complex arrays for a binary complex plot."""
     with open(path, "rb") as handle:
         data = handle.read()
 
@@ -36,18 +36,22 @@ def read(path):
         key, _, value = line.partition(":")
         header[key.strip()] = value.strip()
 
-    if "complex" in header.get("Flags", ""):
-        raise RawError(f"{path}: complex plots are not read")
+    complex_plot = "complex" in header.get("Flags", "")
     points = _count(header, "No. Points", path)
     if not names or len(names) != _count(header, "No. Variables", path):
         raise RawError(f"{path}: no variable list")
 
+    # a complex plot stores a real and an imaginary double for every value
     if line.startswith("Binary:"):
-        expected = points * len(names) * 8
+        width = 2 if complex_plot else 1
+        expected = points * len(names) * 8 * width
         body = data[position:position + expected]
         if len(body) != expected:
             raise RawError(f"{path}: {len(body)} bytes of data, {expected} expected")
-        table = np.frombuffer(body, dtype="<f8").reshape(points, len(names))
+        table = np.frombuffer(body, dtype="<f8").reshape(points, len(names), width)
+        table = table[:, :, 0] + 1j * table[:, :, 1] if complex_plot else table[:, :, 0]
+    elif complex_plot:
+        raise RawError(f"{path}: complex ASCII plots are not read")
     else:
         numbers = data[position:].split()
         values = [field for index, field in enumerate(numbers) if index % (len(names) + 1)]

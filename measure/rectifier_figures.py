@@ -84,7 +84,7 @@ def powers(vectors, start, stop, rails=RAILS):
 
 def powergood_rise(vectors):
     """Time at which power-good first crosses VOUT/2 after lying well below it."""
-    rises = rising_edges(vectors["time"], vectors["v(xdut.xcontrol.pg)"] - 0.5 * vectors["v(vout)"], 0.0, -PG_LOW_MARGIN_V)
+    rises = rising_edges(vectors["time"], vectors["v(xdut.pg)"] - 0.5 * vectors["v(vout)"], 0.0, -PG_LOW_MARGIN_V)
     if len(rises) == 0:
         raise MeasureError("power-good never rises from low")
     return float(rises[0])

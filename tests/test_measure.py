@@ -40,6 +40,32 @@ def test_raw_binary_and_ascii(tmp_path):
         assert np.allclose(read["v(a)"], 3 * time + 1, rtol=1e-12)
 
 
+def write_complex_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: AC Analysis", "Flags: complex",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.stack([np.column_stack([vectors[name].real, vectors[name].imag]) for name in names], axis=1)
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(table.astype("<f8").tobytes())
+
+
+def test_raw_complex_binary(tmp_path):
+    print("raw reader: a binary complex plot keeps each real and imaginary part in place")
+    frequency = np.array([1.0, 10.0, 100.0]) + 0j
+    gain = np.array([3 - 1j, 2 + 0.5j, -1 + 4j])
+    path = tmp_path / "ac.raw"
+    write_complex_raw(path, {"frequency": frequency, "v(out)": gain})
+    read = raw.read(path)
+    assert np.allclose(read["frequency"].real, [1, 10, 100])
+    assert np.allclose(read["v(out)"], gain)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
 def test_raw_truncated_fails(tmp_path):
     print("raw reader: truncated data fails")
     path = tmp_path / "cut.raw"
@@ -165,7 +191,7 @@ def rectifier_run(reverse=(0.02, 0.01), split=(False, False), freeze=(12, 20), c
     # VOUT and power-good both start at 0 V, as from coil on
     powergood = 4 * PERIOD
     vout[time < powergood / 2] = 0.0
-    vectors["v(xdut.xcontrol.pg)"] = np.where(time > powergood, 4.5, 0.0)
+    vectors["v(xdut.pg)"] = np.where(time > powergood, 4.5, 0.0)
     vectors["v(f1)"] = np.where(time > powergood + freeze[0] * PERIOD, 1.8, 0.0)
     vectors["v(f2)"] = np.where(time > powergood + freeze[1] * PERIOD, 1.8, 0.0)
     for side in (1, 2):
@@ -300,7 +326,7 @@ def test_rectifier_detector_never_released_fails():
 def test_rectifier_figures_powergood_high_from_start_fails():
     print("rectifier figures: power-good that follows VOUT from 0 V fails")
     vectors = rectifier_run()
-    vectors["v(xdut.xcontrol.pg)"] = vectors["v(vout)"].copy()
+    vectors["v(xdut.pg)"] = vectors["v(vout)"].copy()
     with pytest.raises(MeasureError):
         rectifier_figures.figures(vectors, VPEAK, FIN)
 

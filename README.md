@@ -1,6 +1,6 @@
 # enwind-rectifier
 
-enwind-rectifier is a self-calibrating active full-wave rectifier IP in SKY130 for the inductive power receiver of a battery-free sensor node. It takes a 5 V peak, 200 kHz coil voltage and delivers 20 mA of DC into an off-chip 225 ohm load on 1 uF. Every device is a 5 V g5v0d10v5 transistor or a kit poly resistor.
+enwind-rectifier is a self-calibrating active full-wave rectifier IP in SKY130 for the inductive power receiver of a battery-free sensor node. It takes a 5 V peak, 200 kHz coil voltage and delivers 20 mA of DC into an off-chip 225 ohm load on 1 uF. A linear regulator can take that output down to 3.3 V for the sensor node, and a clamp keeps the bridge within its gate rating when the coil's coupling rises. Every device is a 5 V g5v0d10v5 transistor, a kit poly resistor or a kit MIM capacitor.
 
 Two cross-coupled PMOS switches and two NMOS active diodes form the bridge. Each NMOS is switched by its own common-gate comparator, whose turn-off trip a 4-bit switched-current DAC moves ahead of the zero crossing, through a NOR latch and a tapered driver. A reverse-current detector samples the switch node as the switch turns off, and the calibration logic raises each code while its detector sees reverse current. The codes are found again at every start-up, so the turn-off delay is cancelled at whatever corner the part is in.
 
@@ -21,8 +21,14 @@ Two cross-coupled PMOS switches and two NMOS active diodes form the bridge. Each
 
   shared (VOUT domain)   bias <-- IBIAS        powergood <-- VOUT divider, REF
 
+  supply (VOUT domain)
+    VOUT --> clamp (VOUT divider vs REF, hysteretic comparator, NMOS shunt to VSS), always on
+    VOUT --> regulator (PMOS pass, error amplifier on a VREG divider vs REF, current limit) --> VREG -- 1 uF -- sensor node
+             enabled by PG and REGEN
+
   logic rail VDD (1.8 V)
     Q1, PG, LATE1, LATE2 --level_down--> cal_ctrl --CODE1, CODE2--level_up--> comparators
+    REGEN --level_up--> regulator
 ```
 
 | Block | File | Function | View simulated |
@@ -33,13 +39,17 @@ Two cross-coupled PMOS switches and two NMOS active diodes form the bridge. Each
 | detector | cells/detector.spice, layout/detector.py | delay chain matched to the driver, latched comparator, LATE latch | extracted layout |
 | powergood | cells/powergood.spice | res_high_po divider and hysteretic comparator, 2.7 V rise, 2.4 V fall | schematic |
 | bias | cells/bias.spice | mirrors of the bench's 10 uA | schematic |
+| clamp | cells/clamp.spice | res_high_po divider of VOUT with a capacitive divider beside it, hysteretic comparator against REF, NMOS shunt | schematic |
+| regulator | cells/regulator.spice | 600 um PMOS pass device, error amplifier on a res_high_po divider of VREG, gate driver, current limit, enable from PG and REGEN | schematic |
 | level_up, level_down | cells/level_up.spice, cells/level_down.spice | VDD to VOUT and VOUT to VDD | schematic |
 | cal_ctrl | rtl/cal_ctrl.sv | calibration logic, co-simulated through d_cosim | RTL |
 | hierarchy | cells/active_diode.spice, cells/control.spice, cells/rectifier.spice | connections only | |
 
 Schematics are simulated with junction areas on every device and estimated wire loads on the nets between blocks. The comparator, the driver and the detector are simulated everywhere as the netlists that signoff extracts from their layouts, with their wiring capacitance.
 
-No block contains a feedback amplifier or a self-biased circuit: the bias current and the power-good reference come from the bench, and the comparators and the detector run open loop, so there is no loop whose stability must be shown. The start-up that the design does have, from VOUT = 0 through the body diodes to power-good, is the startup row below.
+The regulator is the only feedback amplifier. Its voltage loop runs through the pass device and the 1 uF on VREG, whose output pole is dominant, and its current limit is a second loop through the pass gate that holds while VREG charges after power-good. The reg_stability row judges the phase margin of both, the voltage loop at 0.1 and 20 mA and the current limit in limit, at every corner, on a loop-gain bench broken at the pass gate. The clamp is a comparator with hysteresis, not a linear loop, and the comparators and the detector run open loop. No block is self-biased: the bias current and the 1.2 V reference come from the bench. The start-up that the design does have, from VOUT = 0 through the body diodes to power-good, is the startup row below, and with REGEN high the regulated row covers VREG's charge after it.
+
+REGEN selects the mode. With REGEN low (raw output) the regulator is off and draws under 1 uA, VREG stays at 0 V, and VOUT carries the rectifier's output for the load, which is the condition of every rectifier row. With REGEN high (regulated output) the regulator turns on once power-good is high, charges the 1 uF on VREG at its current limit of about 60 mA and then holds VREG at 3.3 V for up to 20 mA. The clamp is on in both modes and from coil on.
 
 ## Results
 
