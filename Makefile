@@ -64,6 +64,14 @@ bridge: deps gds
 logic:
 	bash tb/run_logic.sh
 
+# Simulate the regulator and the clamp: the block benches at every corner,
+# the regulated whole circuit at tt and the surge at ss_hot and ff_cold
+.PHONY: supply
+supply: deps rtl gds
+	signoff sim $(CONFIG) regulator regulator_loop clamp_leak --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/supply/blocks
+	signoff sim $(CONFIG) surge --corner ss_hot,ff_cold -j 2 --out build/supply/surge
+	signoff sim $(CONFIG) regulated --corner tt --out build/supply/regulated
+
 # Take the logic through the OpenROAD flow and its benches on the netlist
 .PHONY: flow
 flow: deps

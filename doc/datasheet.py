@@ -26,6 +26,7 @@ LIMITS = os.path.join(ROOT, "signoff", "rectifier.limits.toml")
 CONFIG = os.path.join(ROOT, "signoff", "rectifier.toml")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 HIERARCHY = os.path.join(ROOT, "cells", "rectifier.spice")
+REGULATED_DECK = os.path.join(ROOT, "benches", "regulated.sp")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_HEADER = ["corner", "kind", "fin_khz", "code1", "code2", "pce_pct", "vce_pct", "reverse_pct", "diode_ns"]
 MODEL_KINDS = ("code", "frequency", "ideal", "frozen", "transistor")
@@ -355,7 +356,7 @@ def figure_step(path, raws, run_name):
     bottom.set_ylabel("load (mA)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    top.set_title("Load step from 0.1 to 20 mA and back, VOUT at the corner's level")
+    top.set_title("Load step from 0.1 to 20 mA and back, VOUT at the corner's level with its ripple")
     save_figure(plt, figure, path, "Load step", f"schematic, {run_name}")
 
 
@@ -509,6 +510,15 @@ def run_cycles():
     return int(match.group(1))
 
 
+def regulated_cycles():
+    """The regulated run's length, from its deck's run-length line."""
+    with open(REGULATED_DECK, encoding="utf-8") as handle:
+        match = re.search(r"^\.param cycles = (\d+)\s*$", handle.read(), re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"{REGULATED_DECK} has no run-length line")
+    return int(match.group(1))
+
+
 def pick(values, name, corner="tt"):
     found = [row for row in values if row["row"] == name and row["where"].split()[0] == corner]
     return found[0]["value"] if found else None
@@ -615,7 +625,9 @@ def write(arguments):
     text.append(
         "You connect the coil's tank between AC1 and AC2, the 1 uF capacitor and your load on VOUT, and a 1.8 V rail, a 10 uA bias current "
         "and a 1.2 V reference from your system. The calibration logic (rtl/cal_ctrl.sv) runs on the 1.8 V rail and connects to the code "
-        "and status pins.")
+        "and status pins. For the regulated output you drive REGEN high and connect a 1 uF ceramic capacitor and the sensor node to VREG; "
+        "for the raw output you tie REGEN low. The reference must be present before the coil drives VOUT, because the clamp compares "
+        "against it and turns on from about 2 V without it.")
     text.append("")
 
     # pins
@@ -655,7 +667,8 @@ def write(arguments):
     text.append(
         f"Every figure of the last sign-off run ({run_name}, {os.path.relpath(arguments.values, ROOT)}) is listed by row and corner. "
         f"The whole-circuit figures come from the last {CYCLES_MEASURED} of {run_cycles()} cycles from coil on at VOUT = 0 with the "
-        "logic co-simulated. "
+        f"logic co-simulated and REGEN low, and the regulated row's from the last {CYCLES_MEASURED} of {regulated_cycles()} cycles with "
+        "REGEN high. "
         + (f"The {names_of(drawn)} are simulated as the netlists extracted from their layouts and every other block as its schematic, "
            "although signoff's netlist column names all of them schematic. " if drawn else "")
         + "Mismatch rows come from 30 fixed-seed samples at each corner they name.")
@@ -761,7 +774,7 @@ def write(arguments):
                 text += [f"In the tt run from coil on, VREG entered its band {fmt(found['in_band_cycles'][0], 3)} cycles after coil on, "
                          f"VOUT stayed above {fmt(found['vout_min_after_pg_v'][0], 3)} V after power-good, the codes froze at "
                          f"{fmt(found['final_code'][0])} and {fmt(found['final_code'][1])}, and VREG lay between "
-                         f"{fmt(min(found['vreg_v']), 5)} and {fmt(max(found['vreg_v']), 5)} V over the last {CYCLES_MEASURED} cycles, "
+                         f"{fmt(min(found['vreg_v']), 5)} and {fmt(max(found['vreg_v']), 5)} V over the last {CYCLES_MEASURED} of {regulated_cycles()} cycles, "
                          f"with {fmt(found['efficiency_pct'][0], 4)}% of the input power delivered at VREG.", ""]
     else:
         missing.append("The regulated start-up figure is not drawn, because the last signoff run left no tt regulated.raw.")
@@ -933,6 +946,9 @@ def write(arguments):
     text += ["## What was not run", ""]
     if sweep_record or passive_record:
         missing.append("The code sweep and the passive bridge were run at tt only.")
+    if regulated_raws or surge_raws:
+        missing.append("The regulated whole circuit was run at tt only and the surge at ss_hot and ff_cold only. The regulator and the "
+                       "clamp are not drawn, so they are simulated as their schematics, and no row judges their mismatch.")
     if trim_record:
         missing.append("The trim search finds each code from the comparator bench's ramp, not through the detector and the logic, "
                        "which only the whole-circuit runs do, at one mismatch-free sample a corner.")

@@ -21,7 +21,7 @@ The plan was reviewed against the specification and its limits before any circui
      - A DAC that shifts both trips and draws more current at higher codes makes each code step cost more PCE than the reverse charge it saves, so PCE peaks at code 0 while the detector freezes at code 4 to 7.
      - high
      - Switched-current DAC whose units go into the input branch only while the latch is set and its bit is 1, and into a dump otherwise. The turn-on trip stays at 0 V and the VOUT current is the same at every code. The detector samples within 2 ns of the switch's own turn-off.
-     - quiescent bench (iq_low_ua at code 15 beside iq_code0_ua at code 0, both 458.2 uA at tt); the cal_code row and make cal-sweep are not built yet
+     - quiescent bench (iq_low_ua at code 15 beside iq_code0_ua at code 0, both 458.2 uA at tt); the cal_code row and make cal-sweep
    * - R3
      - With the switch nodes held high, the common-gate input device is cut off and the quiescent bench reads about half of the real current, so a comparator at twice its budget passes.
      - medium

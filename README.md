@@ -45,6 +45,24 @@ Two cross-coupled PMOS switches and two NMOS active diodes form the bridge. Each
 | cal_ctrl | rtl/cal_ctrl.sv | calibration logic, co-simulated through d_cosim | RTL |
 | hierarchy | cells/active_diode.spice, cells/control.spice, cells/rectifier.spice | connections only | |
 
+The top cell is the rectifier subcircuit of cells/rectifier.spice:
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| AC1, AC2 | analog | coil | coil terminals and switch nodes |
+| VOUT | output | VOUT | rectified output and supply of the control, to the 1 uF capacitor and the load |
+| S1, S2 | analog | ground | sources of the NMOS switches and their comparators' reference inputs, to ground at the board |
+| VSS | ground | ground | substrate and control ground |
+| IBIAS | input | VOUT | bias current, 10 uA into the pin |
+| REF | input | VOUT | 1.2 V reference of power-good, the clamp and the regulator, through 10 kohm; present before the coil drives VOUT |
+| VDD | supply | VDD | 1.8 V logic rail of the level shifters |
+| C1B0 to C1B3, C2B0 to C2B3 | input | VDD | offset codes of the two comparators, bit 0 the LSB |
+| LATE1_L, LATE2_L | output | VDD | detector flags, high if the switch still carried reverse current at turn-off |
+| Q1_L | output | VDD | side 1 comparator output, the calibration clock |
+| PG_L | output | VDD | power-good, high from 2.7 V rising to 2.4 V falling on VOUT |
+| REGEN | input | VDD | mode: low for the raw output, high to run the regulator once power-good is high |
+| VREG | output | VREG | regulated 3.3 V for up to 20 mA, to a 1 uF ceramic capacitor, at 0 V while the regulator is off |
+
 Schematics are simulated with junction areas on every device and estimated wire loads on the nets between blocks. The comparator, the driver and the detector are simulated everywhere as the netlists that signoff extracts from their layouts, with their wiring capacitance.
 
 The regulator is the only feedback amplifier. Its voltage loop runs through the pass device and the 1 uF on VREG, whose output pole is dominant, and its current limit is a second loop through the pass gate that holds while VREG charges after power-good. The reg_stability row judges the phase margin of both, the voltage loop at 0.1 and 20 mA and the current limit in limit, at every corner, on a loop-gain bench broken at the pass gate. The clamp is a comparator with hysteresis, not a linear loop, and the comparators and the detector run open loop. No block is self-biased: the bias current and the 1.2 V reference come from the bench. The start-up that the design does have, from VOUT = 0 through the body diodes to power-good, is the startup row below, and with REGEN high the regulated row covers VREG's charge after it.
@@ -53,19 +71,19 @@ REGEN selects the mode. With REGEN low (raw output) the regulator is off and dra
 
 ## Results
 
-The figures come from the CI run of 20 December 2026, .ci/run on a clean clone of 1f46f3f with an empty HOME: `signoff run` on signoff/rectifier.toml (verdict SIGNOFF OPEN, with only the regulated output's rows and parts open, all of them in signoff/pending), and on signoff/comparator.toml, signoff/driver.toml and signoff/detector.toml (each SIGNOFF PASS). doc/datasheet.md, written by `make datasheet` from that run, lists every figure with its plots. Each whole-circuit figure is from the last 5 of 22 cycles from coil on at VOUT = 0, with the logic co-simulated and the comparator, driver and detector extracted, one run a corner. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
+The figures come from the CI run of 20 December 2026, .ci/run on a clean clone of 4d3985f with an empty HOME: `signoff run` on signoff/rectifier.toml, signoff/comparator.toml, signoff/driver.toml and signoff/detector.toml, each SIGNOFF PASS with signoff/pending empty. doc/datasheet.md, written by `make datasheet` from that run, lists every figure with its plots. Each whole-circuit figure is from the last 5 of 22 cycles from coil on at VOUT = 0 with REGEN low, the clamp in place and the logic co-simulated, the comparator, driver and detector extracted, one run a corner. The regulated row comes from the last 5 of 28 cycles with REGEN high. The corners are tt (5.0 V peak, 27 C), ss_cold and ss_hot (4.5 V peak, -40 C and 125 C) and ff_cold (5.5 V peak, -40 C), at 200 kHz unless stated.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | dc_output, load current (mA) | >= 20 | 20.43 | | | | met |
 | switching, gate pulses in every cycle from power-good on, each side | 1 | 1 | 1 | 1 | 1 | met |
 | startup, cycles from coil on to power-good | <= 50 | 1.81 | 2.78 | 2.43 | 1.34 | met |
-| pce (%) | >= 80 | 95.41 | 95.53 | 94.45 | 96.00 | met |
-| vce (%) | >= 85 | 91.93 | 92.12 | 91.16 | 92.39 | met |
+| pce (%) | >= 80 | 95.38 | 95.50 | 94.41 | 95.97 | met |
+| vce (%) | >= 85 | 91.93 | 92.12 | 91.16 | 92.38 | met |
 | reverse_charge at turn-off, worst cycle, worse side (%) | <= 2 | 0.0062 | 0 | 0 | 0.078 | met |
 | cal_freeze, cycles from power-good to frozen, later side | <= 64 | 10.9 | 11.9 | 12.3 | 11.3 | met |
-| dac_margin, worst of 30 samples (LSB) | >= 2 | | 9.04 | 10.15 | 9.81 | met |
-| turnoff_delay on the coil, worse side (ns) | <= 50 | | 20.33 | 27.30 | | met |
+| dac_margin, worst of 30 samples (LSB) | >= 2 | | 9.35 | 10.40 | 10.17 | met |
+| turnoff_delay on the coil, worse side (ns) | <= 50 | | 20.32 | 27.30 | | met |
 | comparator turnoff_delay, comparator configuration (ns) | <= 50 | | 22.35 | 30.45 | | met |
 | driver turnoff_delay, driver configuration (ns) | <= 50 | | 10.92 | 14.48 | | met |
 | detector_offset, worst of 30 samples (mV) | within 3.7 | | -1.85 to 2.85 | -2.25 to 2.95 | -2.15 to 2.75 | met |
@@ -73,15 +91,19 @@ The figures come from the CI run of 20 December 2026, .ci/run on a clean clone o
 | logic_bench, failures | 0 | 0 | | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | met |
 | cal_code, frozen code against the model's best, worse side (codes) | <= 1 | 0 | 0 | 0 | 1 | met |
-| model_agreement, model PCE against transistor PCE (points) | <= 2 | 0.36 | 0.43 | 0.43 | 0.32 | met |
+| model_agreement, model PCE against transistor PCE (points) | <= 2 | 0.33 | 0.40 | 0.39 | 0.28 | met |
 | flow_route, violations after detailed routing | 0 | 0 | | | | met |
 | flow_slack, worst setup and hold slack, slow and fast (ns) | >= 0 | 0.113 | | | | met |
 | flow_derate, derate in the slack figures (%) | >= 5 | 5.0 | | | | met |
 | pce_500k, stretch, model at the calibration's codes (%) | >= 85 | 94.87 | | | | met |
 | reverse_stretch, stretch (%) | <= 0.5 | 0.0062 | 0 | 0 | 0.078 | met |
-| reg_output, reg_regulation, reg_stability, clamp_stress, clamp_leak | | | | | | not built, pending |
+| reg_output, VREG over the last 5 cycles, whole circuit with REGEN high (V) | 3.2 to 3.4 | 3.2837 to 3.2842 | | | | met |
+| reg_regulation, VREG at 9 points of VOUT and load, lowest to highest (V) | 3.2 to 3.4 | 3.2746 to 3.3106 | 3.2836 to 3.3041 | 3.2702 to 3.3231 | 3.2704 to 3.3041 | met |
+| reg_stability, phase margin of the three loops, lowest (degrees) | >= 45 | 73.7 | 75.4 | 87.7 | 70.7 | met |
+| clamp_stress, gate stress under the 6.2 V surge (V) | <= 5.5 | | | 5.382 | 5.360 | met |
+| clamp_leak, clamp current at VOUT = 5.1 V (uA) | <= 10 | 7.73 | 7.54 | 7.82 | 7.82 | met |
 
-The switching row judges two counts for each side: the lowest number of pulses of at least 100 ns in any cycle and the highest number of pulses of any width in any cycle. Every cycle from power-good on at every corner gave exactly one pulse, the shortest 575.3 ns long (ff_cold), read from the per-cycle lines of each run's log. A side that freezes after the first cycle of the measured window fails the run, because its figures would measure an uncalibrated circuit. The same runs printed these figures, which have no row of their own:
+The switching row judges two counts for each side: the lowest number of pulses of at least 100 ns in any cycle and the highest number of pulses of any width in any cycle. Every cycle from power-good on at every corner gave exactly one pulse, the shortest 575.4 ns long (ff_cold), read from the per-cycle lines of each run's log. A side that freezes after the first cycle of the measured window fails the run, because its figures would measure an uncalibrated circuit. The same runs printed these figures, which have no row of their own:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -94,6 +116,31 @@ The switching row judges two counts for each side: the lowest number of pulses o
 | DAC LSB over the 30 samples, from 0.8 V/us ramps (mV) | | 4.34 to 4.72 | 6.77 to 7.17 | 4.09 to 4.45 |
 
 The pce_500k row reads the model at 500 kHz, fitted to the block decks of the tt run at 200 kHz, at the codes where the calibration's rule freezes there (code 4 on both sides, 94.87%). The transistor run at 500 kHz is a record, `make pce-500k` (doc/pce_500k.csv, 20 December 2026, this commit's deck): it froze both sides at code 4 in cycle 18.7, one pulse in every cycle, and gave 95.06% PCE over its last 5 of 32 cycles, with 6.9% of the input still going into the load capacitor, which PCE counts as output. The control draws the same current at code 0 as at code 15 (460.7 uA in both, quiescent bench at tt) and 331.9 uA with the switch nodes held high.
+
+The 30 offset samples of this run are not those of the last landing: the bias block gained the regulator's and the clamp's outputs, and signoff's fixed-seed draw follows the devices in netlist order, so the same seeds now fall on other devices. The worst margins moved from 9.04, 10.15 and 9.81 LSB to 9.35, 10.40 and 10.17 LSB.
+
+### Regulated output and clamp
+
+The regulated bench runs the whole circuit from coil on at VOUT = 0 with REGEN high, 1 uF and 165 ohm on VREG and VOUT on its 1 uF alone. Power-good rose 1.79 cycles after coil on, the regulator then charged VREG at its current limit, and VREG entered its band 14.5 cycles after coil on. VOUT stayed at or above 2.79 V after power-good, well above the 2.4 V fall, both sides froze at code 2 in cycle 13.7, and every cycle after power-good had one gate pulse a side. Over the last 5 cycles VREG lay between 3.2837 and 3.2842 V with 19.90 mA in its load, and 66.0% of the input power reached VREG, while 2.5% still went into the two capacitors. The run fails if VREG enters its band or a side freezes inside the measured window.
+
+The regulator bench feeds the block from a source through 1 ohm with 50 mV peak to peak of 400 kHz ripple. These figures come from the same CI run:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| dropout at 20 mA, where VREG has fallen 100 mV (V) | 0.252 | 0.212 | 0.328 | 0.210 |
+| current limit, VREG on 33 ohm (mA) | 58.9 | 63.1 | 61.0 | 54.8 |
+| current into a short (mA) | 65.6 | 71.3 | 69.3 | 60.5 |
+| quiescent from VOUT at 5.25 V, on, no load (uA) | 44.1 | 46.8 | 39.1 | 49.3 |
+| quiescent with power-good low (uA) | 0.0018 | 0.0014 | 0.0035 | 0.0022 |
+| VREG drop on a 0.1 to 20 mA step, 1 us edges (mV) | 26.4 | 17.6 | 46.4 | 23.1 |
+| phase margin, 0.1 mA, 20 mA and in limit (degrees) | 89.6, 80.4, 73.7 | 88.9, 75.4, 89.2 | 89.7, 87.7, 94.7 | 89.6, 82.3, 70.7 |
+| unity-gain frequency at 20 mA and in limit (kHz) | 190, 956 | 241, 448 | 78, 255 | 200, 1289 |
+
+The loop bench breaks both loops at the pass gate, where the cell holds a 0 V source (VLOOP) for the probe, with Middlebrook's double injection, and fails if a loop has no unity-gain crossing or its operating point is not in regulation or in limit. The load step settles without ringing at every corner. The regulator_compensation fault removes the current limit's 3.2 pF filter capacitor, and reg_stability then fails at every corner (4.9 to 31.8 degrees in limit), as the faults check of this run showed.
+
+The clamp trips at 5.189 to 5.198 V on a 1 mV/us ramp and lets go 43 to 63 mV lower (clamp_leak bench). In the surge bench the codes are held at 1, VOUT starts at 0.92 of the peak, and the open-circuit peak steps to 6.2 V for 10 cycles and back. The shunt then fires once in every half-cycle for about 250 ns, at up to 540 mA at ss_hot and 739 mA at ff_cold, 43.8 and 66.0 mA on average over the surge, and VOUT peaks at 5.208 and 5.217 V. stress_v is taken from the start of the surge to the end of the run. Before power-good, 1.4 us into the run, one side conducts through its body diode with VOUT precharged, which gives 5.49 V at ff_cold and which no surge causes, so the bench prints that first cycle apart (start_stress_v). In the rectifier runs the clamp stays off: at ff_cold VOUT peaks at 5.10 V and stress_v is 5.15 V. The clamp needs REF before the coil drives VOUT, because with REF at 0 V it turns on from about 2 V.
+
+Mismatch is not judged by these rows. Runs of the block benches over 30 fixed-seed samples (`signoff sim signoff/rectifier.toml clamp_leak --corner tt,ss_cold,ss_hot,ff_cold --samples 30` and `signoff sim signoff/rectifier.toml regulator --corner tt --samples 30`, 20 December 2026, on 4d3985f) put every clamp trip between 5.164 and 5.214 V with a sigma of 9.4 to 9.7 mV a corner and the leakage at 8.03 uA at most, and every VREG of the 9 points between 3.2475 and 3.3233 V at tt, the lowest point of each sample with a sigma of 9.9 mV.
 
 The comparator configuration's bench drives the extracted comparator with a 0.3 V/us ramp into its real loads: the schematic driver and switch, the detector's clock input and a level shifter into a kit buffer. The driver configuration runs the same bench with the schematic comparator and the extracted driver, so its delay is shorter.
 
@@ -185,14 +232,14 @@ The rectifier bench compares the model with its own run. code_error is the dista
 | model's highest-PCE codes | 1 | 1, 2 | 2 | 1 |
 | codes frozen in the transistor run, side 1 and side 2 | 1, 1 | 2, 2 | 2, 2 | 1, 0 |
 | model PCE at the frozen codes (%) | 95.05 | 95.10 | 94.02 | 95.69 |
-| transistor PCE (%) | 95.41 | 95.53 | 94.46 | 96.00 |
+| transistor PCE (%) | 95.38 | 95.50 | 94.41 | 95.97 |
 | model PCE with ideal control (%) | 97.34 | 97.56 | 96.52 | 97.84 |
 | model PCE at 100, 300, 400, 500 kHz, each at its own best code (%) | 95.10, 95.00, 94.94, 94.87 | 95.15, 95.05, 95.00, 94.94 | 94.08, 93.96, 93.89, 93.82 | 95.74, 95.64, 95.58, 95.52 |
 | model's best code at 100, 300, 400, 500 kHz | 1, 2, 3, 3 | 1, 2, 3, 3 | 1, 3, 3, 4 | 0, 2, 2, 3 |
 | codes where the calibration's rule freezes, 200 and 500 kHz | 2, 4 | 2, 4 | 2, 5 | 2, 3 |
 | model PCE at the calibration's codes, 500 kHz (%) | 94.87 | 94.94 | 93.81 | 95.52 |
 
-The model reads 0.32 to 0.43 points low at every corner. At ff_cold side 2 froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.002 points. The model's detector has no offset, so at 200 kHz its rule keeps stepping through a reverse share of about 0.02% that the transistor detector does not resolve, and freezes at code 2 where the transistor runs froze at 0 to 2. At 500 kHz at tt the rule freezes at code 4, where the transistor record froze too, and the model gives 94.87% against the record's 95.06%. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
+The model reads 0.28 to 0.40 points low at every corner. Part of that is the clamp's 7.5 to 7.8 uA from VOUT, which the model's control deck does not carry (about 0.04 points). At ff_cold side 2 froze at code 0, one below the model's best, and the model puts the PCE lost there at 0.002 points. The model's detector has no offset, so at 200 kHz its rule keeps stepping through a reverse share of about 0.02% that the transistor detector does not resolve, and freezes at code 2 where the transistor runs froze at 0 to 2. At 500 kHz at tt the rule freezes at code 4, where the transistor record froze too, and the model gives 94.87% against the record's 95.06%. The ideal-control limit (zero delays and trips, no control current, no gate charge) shows what the control costs: about 2.3 points, most of it the 2.1 mW that the control draws from VOUT.
 
 ## Calibration records
 
@@ -256,6 +303,7 @@ Other targets:
 | `make bridge` | the bridge's body-diode drop at 100 mA and its on-resistance at every corner |
 | `make logic` | the self-checking Icarus bench and the reset test of cal_ctrl |
 | `make model` | the rectifier bench at every corner, four at a time, then one table of the model and doc/model.csv |
+| `make supply` | the regulator, its loop gain and the clamp's leakage at every corner, the surge at ss_hot and ff_cold, and the regulated whole circuit at tt, into build/supply |
 | `make flow` | the OpenROAD flow of cal_ctrl into build/flow, its three figures and the logic benches on the routed netlist |
 | `make cal-sweep` | the whole rectifier at tt once for each of the 16 codes, held by bench sources, into doc/cal_sweep.csv |
 | `make passive` | the same coil and load with both active diodes held off, into doc/passive.csv |
@@ -271,11 +319,16 @@ Each ngspice run uses one thread. The rectifier bench runs its whole-circuit dec
 
 The machine is an 8-core Intel Xeon Processor at 2.60 GHz (one thread a core, 23 GB). As a yardstick between machines, the comparator_delay bench of signoff/comparator.toml takes 24.7 s of CPU at tt on it (`/usr/bin/time signoff sim signoff/comparator.toml comparator_delay --corner tt -j 1`, 20 December 2026, three such runs side by side), against 45 s in the ledger of the machine where the last landing ran, whose CPU times are about 1.8 times these.
 
-The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench's figures are those that its own runs printed in the CI run of 20 December 2026 on a clean clone of 1f46f3f. The others were taken on 20 December 2026 with `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 1` (one sample where the row has samples), three or four such runs side by side, except the CPU of the flow and of DRC, LVS and extraction, which come from that CI run's logs. The priced saving of each cut was worked out before it was built, from the last landing's ledger on its slower machine.
+The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench's figures are those that its own runs printed in the CI run of 20 December 2026 on a clean clone of 4d3985f. The new benches of the regulated output and the clamp were priced on this machine before they were built and measured alone with `/usr/bin/time signoff sim signoff/rectifier.toml BENCH --corner C -j 1` on 20 December 2026, two to five runs side by side; signoff prints no CPU time for a deck, so their CI column gives the wall time of each run from its folder, which exceeds its CPU while more runs than cores are in flight. The other benches' figures were taken on 20 December 2026 with the same command before the supply blocks existed (one sample where the row has samples), except the CPU of the flow and of DRC, LVS and extraction, which come from a CI run's logs. The priced saving of each earlier cut was worked out before it was built, from the last landing's ledger on its slower machine.
 
-| Bench | Priced saving (CPU-minutes, slower machine) | CPU at tt | Runs in CI | CPU in CI |
+| Bench | Priced (CPU-minutes) | CPU at tt | Runs in CI | CPU in CI |
 |---|---|---|---|---|
-| rectifier: 22 cycles at 200 kHz, and the model's block decks and fit | 22 cycles in place of 30: 26; pin capacitance on the four logic inputs: 3 to 4; comparator deck, with its fault: 13 | 651 s (whole circuit 523 s, model_comparator 100 s, model_control 20 s) | 4 corners | 2685 s, as printed |
+| rectifier: 22 cycles at 200 kHz, and the model's block decks and fit | savings on the slower machine: 22 cycles in place of 30: 26; pin capacitance on the four logic inputs: 3 to 4; comparator deck, with its fault: 13 | 802 s in CI (whole circuit 613 s), 651 s before the supply blocks | 4 corners | 3256 s, as printed (whole circuit 576 to 673 s) |
+| regulated: 28 cycles from coil on with REGEN high | priced here: 15 for 38 cycles at 24 s | 665 s | 1 | about 980 s of wall time |
+| surge: 12 cycles at ss_hot and ff_cold, codes held | priced here: 11 for two corners of 13 cycles at about 25 s | no run at tt; 285 s at ss_hot, 385 s at ff_cold | 2 | about 600 and 660 s of wall time |
+| regulator, 9 points, dropout, limit, quiescent, load step | priced here: a few minutes for the three block benches, with the fault | 6.7 s | 4 | under 10 s each |
+| regulator_loop, three loops | | 1.8 s | 8 (the row at four corners, the regulator_compensation fault at four) | under 5 s each |
+| clamp_leak | | 1.7 s | 4 | under 5 s each |
 | rectifier at 500 kHz | 22 (now a record, make pce-500k) | 716 s | 0 | 0 |
 | offset, one sample, 0.8 V/us ramps with the detector's clock pin as its load | detector as its pin: 14; fast ramps for the LSB: 13 | 10.9 s | 90 | about 630 s (5.7 to 8.2 s a sample at the three corners) |
 | turnoff, 5 cycles from the tank's steady state | 5 | 150 s | 2 | about 300 s |
@@ -287,23 +340,23 @@ The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench'
 | flow (OpenROAD, 2 cores) | | 75 s | 1 | 75 s |
 | DRC, LVS and extraction | | 10 to 122 s a cell | 3, and the dac_unit_missing fault | about 190 s |
 | own tests and logic benches | | 20 s | 1, and the counter_wrap fault | about 25 s |
-| total | about 100 priced | | | 75.7 CPU-minutes, as .ci/run printed |
+| total | 26 priced here for the new benches | | | 119.3 CPU-minutes, as .ci/run printed |
 
 bypass=1 would have saved 17% of the whole-circuit CPU, about 6 CPU-minutes here and 11 on the slower machine, and was not taken, because one gate edge moved by 2.33 ns against the converged reference (design notes, "Solver settings under a tolerance").
 
-The whole of .ci/run took 15.9 minutes of wall time (952 s) and 75.7 CPU-minutes (75 min 1 s user, 41 s system) on this machine in the CI run of 20 December 2026, with at most 5.9 GB of the 23.5 GB in use. A second run of .ci/run, on a clean clone of 23ceb74 (the same benches, a helper shared by the progress follower and the CPU reader, and documents) beside the project, so that the lock was compared too, took 17.4 minutes (1044 s) and 84.4 CPU-minutes on the same machine with the same figures, so the CPU time of one commit moves by about 10% from run to run here. The last landing took 52.5 minutes and 274 CPU-minutes on the machine where it landed, and 30.6 minutes and 158 CPU-minutes on another machine of the same kind. Scaled by the yardstick, or by the whole-circuit deck's CPU a cycle (about 1.8 times this machine's), this run would take about 135 to 140 CPU-minutes on the slower machine, at the edge of the 140 that keep a 2-core machine within about 80 minutes. The next savings, each judged as the design notes describe, are bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns, and fewer settling cycles in the logic before it calibrates, a design choice judged by cal_code and PCE at every corner that would shorten every whole-circuit run by a cycle for each cycle saved.
+The whole of .ci/run took 21.1 minutes of wall time (1266 s) and 119.3 CPU-minutes (118 min 18 s user, 57 s system) on this machine in the CI run of 20 December 2026 on a clean clone of 4d3985f, with at most 7.0 GB of the 23.5 GB in use. The two runs before the regulated output took 75.7 and 84.4 CPU-minutes on the same machine (clean clones of 1f46f3f and 23ceb74), so the regulated output added 35 to 44 CPU-minutes, against the 40 allowed, and the total stays inside the 180 CPU-minutes and 30 minutes of wall time set for it here. The new benches alone account for about 23 CPU-minutes at the CPU times they take alone. The rest comes from every whole-circuit deck, which now carries the clamp and the regulator (off with REGEN low): the whole-circuit runs took 576 to 673 s against 479 to 596 s, and with the regulated and surge runs beside them more runs overlap on the 8 cores, so the model's comparator deck, for one, took 168 s at ff_cold against about 100 s before. Scaled by the yardstick (about 1.8 times this machine), the run would take about 215 CPU-minutes on the slower machine, over 180, and about 110 minutes on a 2-core machine of that kind. The next savings are the regulated run at 24 cycles (VREG is flat to 0.5 mV from cycle 16, about 2 CPU-minutes here), bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns (about 6 CPU-minutes here), and fewer settling cycles in the logic before it calibrates, which would shorten every whole-circuit run by a cycle for each cycle saved.
 
 | Step | Wall time |
 |---|---|
-| Python packages, tools, build | 2 s |
-| own tests (pytest, 137 tests) | 20 s |
+| Python packages, tools, build | 3 s |
+| own tests (pytest, 144 tests) | 26 s |
 | logic benches | under 1 s |
-| rectifier configuration, spec rows | 718 s |
-| rectifier configuration, faults | 210 s |
-| comparator, driver and detector configurations, beside the rectifier's, by the check times that each printed | 331 s, 135 s and 442 s |
-| total | 952 s |
+| rectifier configuration, spec rows | 984 s |
+| rectifier configuration, faults | 251 s |
+| comparator, driver and detector configurations, beside the rectifier's, by the check times that each printed | comparator spec 197 s, DRC 201 s and faults 127 s; driver spec 171 s; detector spec 563 s |
+| total | 1266 s |
 
-Each whole-circuit run took 10 to 12 minutes of wall time in that run, and the spec rows ended less than a minute after the last of them. Letting the rectifier configuration start all of its runs at once ran out of the machine's 23 GB at an earlier landing: each ngspice run takes about 400 MB while it reads the kit's models, and the kernel killed the whole-circuit runs.
+Each whole-circuit run of the rectifier bench took 12.8 to 14.4 minutes of wall time in that run. The regulated run started with them and ended the spec rows after 16.3 minutes, and the two surge runs took 10.0 and 11.0 minutes beside them. Letting the rectifier configuration start all of its runs at once ran out of the machine's 23 GB at an earlier landing: each ngspice run takes about 400 MB while it reads the kit's models, and the kernel killed the whole-circuit runs.
 
 ## Repository
 
@@ -313,7 +366,7 @@ Each whole-circuit run took 10 to 12 minutes of wall time in that run, and the s
 | layout/ | comparator.py, driver.py and detector.py, the klayout.db scripts of the drawn blocks, devices.py, the helpers they share, and picture.py, which draws doc/CELL_layout.png from a cell's GDS |
 | rtl/, tb/ | cal_ctrl.sv with its d_cosim wrapper, the Icarus benches and their runner |
 | benches/ | ngspice decks |
-| measure/ | measurement code of the benches: raw reader, waveform measures, the rectifier bench's command and the follower that prints its progress, figures of the whole-circuit, turn-off, model, sweep and flow runs, and the records |
+| measure/ | measurement code of the benches: raw reader, waveform measures, the rectifier bench's command and the follower that prints its progress, figures of the whole-circuit, regulated, turn-off, model, sweep and flow runs, and the records |
 | model/ | the time-domain model, its fit, its block decks' runner and its table |
 | flow/ | the OpenROAD flow script, its configuration, SDC and report hook |
 | signoff/ | rectifier.toml, comparator.toml, driver.toml and detector.toml, the locked limits they include, and pending |

@@ -4,7 +4,7 @@
 
 enwind-rectifier is a self-calibrating active full-wave rectifier for the inductive power receiver of a battery-free sensor node, in SKY130 on 5 V g5v0d10v5 devices. Two cross-coupled PMOS switches and two NMOS active diodes form the bridge. Each NMOS is switched by its own common-gate comparator, whose turn-off trip a 4-bit offset code moves ahead of the zero crossing. A reverse-current detector on each side tells the calibration logic whether its switch turned off too late, and the logic raises that side's code until it does not. The codes are found again at every start-up, so the turn-off delay is cancelled at whatever corner the part is in.
 
-You connect the coil's tank between AC1 and AC2, the 1 uF capacitor and your load on VOUT, and a 1.8 V rail, a 10 uA bias current and a 1.2 V reference from your system. The calibration logic (rtl/cal_ctrl.sv) runs on the 1.8 V rail and connects to the code and status pins.
+You connect the coil's tank between AC1 and AC2, the 1 uF capacitor and your load on VOUT, and a 1.8 V rail, a 10 uA bias current and a 1.2 V reference from your system. The calibration logic (rtl/cal_ctrl.sv) runs on the 1.8 V rail and connects to the code and status pins. For the regulated output you drive REGEN high and connect a 1 uF ceramic capacitor and the sensor node to VREG; for the raw output you tie REGEN low. The reference must be present before the coil drives VOUT, because the clamp compares against it and turns on from about 2 V without it.
 
 ## Pins
 
@@ -19,7 +19,7 @@ The pins are those of the rectifier subcircuit in cells/rectifier.spice.
 | S2 | analog | ground | Source of the side 2 NMOS switch and its comparator's reference input, to ground at the board |
 | VSS | ground | ground | Substrate and control ground |
 | IBIAS | input | VOUT | Bias current, 10 uA into the pin |
-| REF | input | VOUT | Power-good reference, 1.2 V through 10 kohm |
+| REF | input | VOUT | Reference of power-good, the clamp and the regulator, 1.2 V through 10 kohm |
 | VDD | supply | VDD | 1.8 V logic rail of the level shifters |
 | C1B0 to C1B3 | input | VDD | Offset code of the side 1 comparator, bit 0 the LSB |
 | C2B0 to C2B3 | input | VDD | Offset code of the side 2 comparator, bit 0 the LSB |
@@ -27,6 +27,8 @@ The pins are those of the rectifier subcircuit in cells/rectifier.spice.
 | LATE2_L | output | VDD | Side 2 detector: high if the switch still carried reverse current at turn-off |
 | Q1_L | output | VDD | Side 1 comparator output, one rising edge a cycle, the calibration clock |
 | PG_L | output | VDD | Power-good, high from 2.7 V rising to 2.4 V falling on VOUT |
+| REGEN | input | VDD | Mode: low for the raw output on VOUT alone, high to run the 3.3 V regulator once power-good is high |
+| VREG | output | VREG | Regulated 3.3 V for up to 20 mA, to a 1 uF ceramic capacitor, at 0 V while the regulator is off |
 
 ## Operating conditions
 
@@ -41,33 +43,36 @@ The IP is specified with a coil whose tank is tuned in parallel (wL = 40 ohm, Q 
 
 ## Electrical characteristics
 
-Every figure of the last sign-off run (CI run of 20 December 2026 on a clean clone of 1f46f3f, build/signoff/rectifier/spec/values.csv) is listed by row and corner. The whole-circuit figures come from the last 5 of 22 cycles from coil on at VOUT = 0 with the logic co-simulated. The comparator, driver and detector are simulated as the netlists extracted from their layouts and every other block as its schematic, although signoff's netlist column names all of them schematic. Mismatch rows come from 30 fixed-seed samples at each corner they name.
+Every figure of the last sign-off run (CI run of 20 December 2026 on a clean clone of 4d3985f, build/signoff/rectifier/spec/values.csv) is listed by row and corner. The whole-circuit figures come from the last 5 of 22 cycles from coil on at VOUT = 0 with the logic co-simulated and REGEN low, and the regulated row's from the last 5 of 28 cycles with REGEN high. The comparator, driver and detector are simulated as the netlists extracted from their layouts and every other block as its schematic, although signoff's netlist column names all of them schematic. Mismatch rows come from 30 fixed-seed samples at each corner they name.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | View |
 |---|---|---|---|---|---|---|---|---|
-| dc_output | DC load current at 5 V peak, 200 kHz, calibrated | at least 20 | mA | 20.43 |  |  |  | transistors, comparator, driver and detector extracted |
+| dc_output | DC load current at 5 V peak, 200 kHz, calibrated | at least 20 | mA | 20.429 |  |  |  | transistors, comparator, driver and detector extracted |
 | switching | gate pulses per input cycle of each active diode, calibrated | at least 1, at most 1 | pulses | 1 | 1 | 1 | 1 | transistors, comparator, driver and detector extracted |
-| startup | input cycles from coil on to power-good, through the body diodes | at least 0, at most 50 | cycles | 1.8082 | 2.7772 | 2.4281 | 1.3404 | transistors, comparator, driver and detector extracted |
-| pce | PCE at the rectifier terminals, 200 kHz, calibrated | at least 80 | % | 95.414 | 95.534 | 94.452 | 96.003 | transistors, comparator, driver and detector extracted |
-| vce | VCE against the open-circuit peak, 200 kHz | at least 85 | % | 91.933 | 92.118 | 91.162 | 92.386 | transistors, comparator, driver and detector extracted |
-| reverse_charge | reverse charge per cycle of each active diode, share of its forward charge, calibrated | at least 0, at most 2 | % | 0.005994 to 0.006211 (2) | 0 | 0 | 0.00001992 to 0.07845 (2) | transistors, comparator, driver and detector extracted |
+| startup | input cycles from coil on to power-good, through the body diodes | at least 0, at most 50 | cycles | 1.8085 | 2.7775 | 2.4284 | 1.341 | transistors, comparator, driver and detector extracted |
+| pce | PCE at the rectifier terminals, 200 kHz, calibrated | at least 80 | % | 95.379 | 95.497 | 94.413 | 95.97 | transistors, comparator, driver and detector extracted |
+| vce | VCE against the open-circuit peak, 200 kHz | at least 85 | % | 91.931 | 92.117 | 91.16 | 92.384 | transistors, comparator, driver and detector extracted |
+| reverse_charge | reverse charge per cycle of each active diode, share of its forward charge, calibrated | at least 0, at most 2 | % | 0.006006 to 0.006187 (2) | 0 | 0 | 0.00002159 to 0.07835 (2) | transistors, comparator, driver and detector extracted |
 | cal_freeze | input cycles from power-good to a frozen offset code, each comparator | at least 0, at most 64 | cycles | 10.88 | 11.912 | 12.258 | 10.35 to 11.35 (2) | transistors, comparator, driver and detector extracted |
 | cal_code | frozen code against the model's highest-PCE code, each comparator | at least 0, at most 1 | codes | 0 | 0 | 0 | 1 | model against transistors |
-| model_agreement | model PCE against transistor PCE, magnitude | at least 0, at most 2 | points | 0.36044 | 0.43368 | 0.42814 | 0.31666 | model against transistors |
+| model_agreement | model PCE against transistor PCE, magnitude | at least 0, at most 2 | points | 0.32518 | 0.39616 | 0.3892 | 0.28351 | model against transistors |
 | pce_500k | PCE at 500 kHz from the model at the code where the calibration's rule freezes, fitted to the block decks of the typical 200 kHz run | at least 85 (stretch) | % | 94.868 |  |  |  | model, fitted to block decks with the comparator, driver and detector extracted |
-| reverse_stretch | reverse charge per cycle, share of forward charge, calibrated | at least 0, at most 0.5 (stretch) | % | 0.005994 to 0.006211 (2) | 0 | 0 | 0.00001992 to 0.07845 (2) | transistors, comparator, driver and detector extracted |
-| turnoff_delay | zero crossing to gate, code zero, 4.5 V peak | at least 0, at most 50 | ns |  | 20.32 to 20.33 (2) | 27.29 to 27.3 (2) |  | transistors, comparator, driver and detector extracted |
+| reverse_stretch | reverse charge per cycle, share of forward charge, calibrated | at least 0, at most 0.5 (stretch) | % | 0.006006 to 0.006187 (2) | 0 | 0 | 0.00002159 to 0.07835 (2) | transistors, comparator, driver and detector extracted |
+| reg_output | VREG over the last 5 cycles once it is in band, whole circuit from coil on, 20 mA from VREG | at least 3.2, at most 3.4 | V | 3.284 to 3.284 (2) |  |  |  | transistors, comparator, driver and detector extracted |
+| clamp_stress | largest of VOUT and VOUT less the lower switch node while the open-circuit peak surges to 6.2 V for 10 cycles | at least 0, at most 5.5 | V |  |  | 5.3824 | 5.3598 | transistors, comparator, driver and detector extracted |
+| turnoff_delay | zero crossing to gate, code zero, 4.5 V peak | at least 0, at most 50 | ns |  | 20.3 to 20.32 (2) | 27.29 to 27.3 (2) |  | transistors, comparator, driver and detector extracted |
 | logic_bench | self-checking Icarus bench of the calibration logic against its reference model | at least 0, at most 0 | failures | 0 |  |  |  | RTL |
 | logic_reset | outputs unknown after reset in Icarus | at least 0, at most 0 | outputs | 0 |  |  |  | RTL |
 | flow_route | violations after detailed routing in the kit's OpenROAD flow | at least 0, at most 0 | violations | 0 |  |  |  | OpenROAD flow |
 | flow_slack | setup and hold slack at the slow and fast corners | at least 0 | ns | 0.1128 |  |  |  | OpenROAD flow |
 | flow_derate | on-chip variation derate applied in the slack figures | at least 5 | % | 5 |  |  |  | OpenROAD flow |
-| dac_margin | DAC range less the untrimmed offset and the turn-off delay's equivalent | at least 2 | LSB |  | 9.036 to 13.63 (30) | 10.15 to 13.43 (30) | 9.807 to 14.56 (30) | transistors, comparator, driver and detector extracted |
+| dac_margin | DAC range less the untrimmed offset and the turn-off delay's equivalent | at least 2 | LSB |  | 9.353 to 13.39 (30) | 10.4 to 13.28 (30) | 10.17 to 14.32 (30) | transistors, comparator, driver and detector extracted |
 | quiescent | control quiescent current from VOUT | at least 0, at most 600 | uA | 460.66 |  |  |  | transistors, comparator, driver and detector extracted |
+| reg_regulation | VREG at 0.1, 5 and 20 mA with VOUT at 3.8, 4.5 and 5.25 V | at least 3.2, at most 3.4 | V | 3.275 to 3.311 (18) | 3.284 to 3.304 (18) | 3.27 to 3.323 (18) | 3.27 to 3.304 (18) | transistors, comparator, driver and detector extracted |
+| reg_stability | phase margin of each loop of the regulator, voltage loop at 0.1 and 20 mA and current limit in limit, 1 uF ceramic on VREG | at least 45 | degrees | 73.7 to 89.57 (3) | 75.35 to 89.2 (3) | 87.66 to 94.7 (3) | 70.74 to 89.61 (3) | transistors, comparator, driver and detector extracted |
+| clamp_leak | clamp current at VOUT = 5.1 V, the highest VOUT at 20 mA | at least 0, at most 10 | uA | 7.7325 | 7.5411 | 7.8249 | 7.8219 | transistors, comparator, driver and detector extracted |
 
 Where a corner has more than one value (both sides, or mismatch samples), the cell gives the lowest and the highest with the count in parentheses.
-
-These rows of the specification have no value in that run: reg_output, clamp_stress, reg_regulation, reg_stability, clamp_leak.
 
 ![PCE against frequency](datasheet_pce_frequency.png)
 
@@ -79,7 +84,7 @@ The pce_500k row reads the model at 500 kHz, fitted to the block decks of the tt
 
 | PCE at tt, 500 kHz | PCE (%) | Frozen codes | Cycles from power-good to frozen, later side | Source |
 |---|---|---|---|---|
-| model at the calibration's codes | 94.868 | 4, 4 |  | CI run of 20 December 2026 on a clean clone of 1f46f3f |
+| model at the calibration's codes | 94.868 | 4, 4 |  | CI run of 20 December 2026 on a clean clone of 4d3985f |
 | transistors, calibrated by the logic | 95.059 | 4, 4 | 13.9 | make pce-500k (measure/records.py) from signoff sim signoff/rectifier.toml rectifier --corner tt --at fin=500e3 |
 
 ## Start-up
@@ -89,6 +94,42 @@ At power-up VOUT charges through the NMOS body diodes and the PMOS switches. Pow
 ![start-up](datasheet_startup.png)
 
 In the tt run the codes froze at 1 and 1, power-good rose 1.81 cycles after coil on and the codes froze 10.9 cycles after it.
+
+## Regulated output
+
+With REGEN high, the regulator takes VOUT down to 3.3 V on VREG for up to 20 mA once power-good is high. A 600 um PMOS pass device is driven by an error amplifier in the VOUT domain, which compares a divider of VREG with REF, and a current limit charges the 1 uF on VREG after power-good. The output pole on VREG is the dominant pole of the voltage loop, so VREG needs its 1 uF ceramic capacitor. With REGEN low the regulator is off, draws under 1 uA and leaves VREG at 0 V, and the rectifier's own rows hold on VOUT.
+
+![regulated start-up](datasheet_regulated.png)
+
+In the tt run from coil on, VREG entered its band 14.5 cycles after coil on, VOUT stayed above 2.79 V after power-good, the codes froze at 2 and 2, and VREG lay between 3.2837 and 3.2842 V over the last 5 of 28 cycles, with 66.04% of the input power delivered at VREG.
+
+| Corner | Dropout at 20 mA (V) | Current limit, 33 ohm (mA) | Into a short (mA) | Quiescent, on (uA) | Off (uA) | Load step drop (mV) | Phase margins, 0.1 mA, 20 mA, limit (degrees) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2517 | 58.88 | 65.6 | 44.08 | 0.001761 | 26.35 | 89.6, 80.4, 73.7 |
+| ss_cold | 0.2115 | 63.1 | 71.33 | 46.8 | 0.001397 | 17.57 | 88.9, 75.4, 89.2 |
+| ss_hot | 0.3283 | 61.03 | 69.3 | 39.08 | 0.003541 | 46.39 | 89.7, 87.7, 94.7 |
+| ff_cold | 0.2099 | 54.76 | 60.48 | 49.32 | 0.002242 | 23.07 | 89.6, 82.3, 70.7 |
+
+Dropout is VOUT less VREG where VREG has fallen 100 mV below its value at 3.8 V. The quiescent current is taken at 5.25 V with no load, and the off current with power-good low.
+
+![VREG against load](datasheet_regulation.png)
+
+![loop gain](datasheet_loops.png)
+
+![load step](datasheet_step.png)
+
+## Over-voltage clamp
+
+The clamp keeps the bridge's gate stress, the largest of VOUT and VOUT less the lower switch node, within the 5.5 V for which the g5v0d10v5 models are valid when the coil's open-circuit peak rises to 6.2 V. A comparator with hysteresis on a divider of VOUT against REF turns a wide NMOS shunt from VOUT to VSS on from 5.2 V. It is biased whenever the 10 uA bias current flows, so it acts before power-good too, in both modes.
+
+| Corner | Leakage at 5.1 V (uA) | Trip (V) | Release (V) | Surge stress (V) | Highest VOUT (V) | Clamp peak (mA) | Clamp mean over the surge (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.732 | 5.195 | 5.139 |  |  |  |  |
+| ss_cold | 7.541 | 5.198 | 5.155 |  |  |  |  |
+| ss_hot | 7.825 | 5.189 | 5.126 | 5.382 | 5.208 | 540 | 43.81 |
+| ff_cold | 7.822 | 5.197 | 5.144 | 5.36 | 5.217 | 739.3 | 65.99 |
+
+![surge](datasheet_surge.png)
 
 ## Calibration
 
@@ -157,20 +198,12 @@ The passive bridge is the same bridge with both NMOS gates held low, so that onl
 
 | Bridge at tt, 200 kHz | PCE (%) | VCE (%) | Source |
 |---|---|---|---|
-| IP, calibrated, transistors with the comparator, driver and detector extracted | 95.414 | 91.933 | CI run of 20 December 2026 on a clean clone of 1f46f3f |
+| IP, calibrated, transistors with the comparator, driver and detector extracted | 95.379 | 91.931 | CI run of 20 December 2026 on a clean clone of 4d3985f |
 | Passive bridge, schematic | 82.838 | 78.822 | make passive (measure/records.py) from signoff sim signoff/rectifier.toml passive --corner tt |
-| Ideal control, model | 97.339 | 92.081 | model/table.py from the rectifier bench (measure/rectifier_bench.py) at each corner, in the CI run of 20 December 2026 on a clean clone of 1f46f3f |
+| Ideal control, model | 97.339 | 92.081 | model/table.py from the rectifier bench (measure/rectifier_bench.py) at each corner, in the CI run of 20 December 2026 on a clean clone of 4d3985f |
 
 ## What was not run
 
 - The code sweep and the passive bridge were run at tt only.
+- The regulated whole circuit was run at tt only and the surge at ss_hot and ff_cold only. The regulator and the clamp are not drawn, so they are simulated as their schematics, and no row judges their mismatch.
 - The trim search finds each code from the comparator bench's ramp, not through the detector and the logic, which only the whole-circuit runs do, at one mismatch-free sample a corner.
-- rectifier:spec:reg_output: not built: the regulator and the regulated bench are not built yet
-- rectifier:spec:reg_regulation: not built: the regulator and its block bench are not built yet
-- rectifier:spec:reg_stability: not built: the regulator and its loop-gain bench are not built yet
-- rectifier:spec:clamp_stress: not built: the over-voltage clamp and the surge bench are not built yet
-- rectifier:spec:clamp_leak: not built: the over-voltage clamp and its leakage bench are not built yet
-- regulator: not built: cells/regulator.spice, the 3.3 V regulator with its current limit, enabled by power-good and REGEN
-- clamp: not built: cells/clamp.spice, the over-voltage clamp on VOUT
-- regulated_bench: not built: the whole circuit from coil on with REGEN high and 20 mA from VREG
-- surge_bench: not built: both active diodes with the clamp while the open-circuit peak surges to 6.2 V
