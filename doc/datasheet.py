@@ -276,12 +276,16 @@ def figure_code(path, sweep, model, sweep_name, model_name):
     save_figure(plt, figure, path, "Figures against offset code", source)
 
 
-def figure_startup(path, vectors, run_name, drawn):
+def figure_startup(path, vectors, run_name, drawn, title="Start-up at tt from VOUT = 0, logic co-simulated", name="Start-up"):
+    """VOUT, power-good and the codes from coil on, and VREG with its band where the run has it."""
     plt, figure, axes = new_figure(2, 1)
     time = vectors["time"] * 1e6
     rail = float(np.max(vectors["v(vdds)"]))
     top, bottom = axes[0][0], axes[1][0]
     top.plot(time, vectors["v(vout)"], label="VOUT")
+    if "v(vreg)" in vectors:
+        top.plot(time, vectors["v(vreg)"], label="VREG")
+        top.axhspan(3.2, 3.4, color="0.85")
     top.plot(time, vectors["v(xdut.pg)"], label="power-good (VOUT domain)")
     top.set_ylabel("V")
     top.legend(fontsize=7, loc="lower right")
@@ -293,8 +297,8 @@ def figure_startup(path, vectors, run_name, drawn):
     bottom.set_ylabel("code")
     bottom.legend(fontsize=7)
     bottom.grid(True, alpha=0.3)
-    top.set_title("Start-up at tt from VOUT = 0, logic co-simulated")
-    save_figure(plt, figure, path, "Start-up", f"transistors, {extracted_text(drawn)}, {run_name}")
+    top.set_title(title)
+    save_figure(plt, figure, path, name, f"transistors, {extracted_text(drawn)}, {run_name}")
 
 
 def figure_regulation(path, logs, run_name):
@@ -358,29 +362,6 @@ def figure_step(path, raws, run_name):
     bottom.grid(True, alpha=0.3)
     top.set_title("Load step from 0.1 to 20 mA and back, VOUT at the corner's level with its ripple")
     save_figure(plt, figure, path, "Load step", f"schematic, {run_name}")
-
-
-def figure_regulated(path, vectors, run_name, drawn):
-    plt, figure, axes = new_figure(2, 1)
-    time = vectors["time"] * 1e6
-    rail = float(np.max(vectors["v(vdds)"]))
-    top, bottom = axes[0][0], axes[1][0]
-    top.plot(time, vectors["v(vout)"], label="VOUT")
-    top.plot(time, vectors["v(vreg)"], label="VREG")
-    top.plot(time, vectors["v(xdut.pg)"], label="power-good (VOUT domain)")
-    top.axhspan(3.2, 3.4, color="0.85")
-    top.set_ylabel("V")
-    top.legend(fontsize=7, loc="lower right")
-    top.grid(True, alpha=0.3)
-    for side, style in ((1, "-"), (2, "--")):
-        bottom.step(time, code_of(vectors, side, rail), where="post", linestyle=style, label=f"code {side}")
-    bottom.yaxis.get_major_locator().set_params(integer=True)
-    bottom.set_xlabel("time from coil on (us)")
-    bottom.set_ylabel("code")
-    bottom.legend(fontsize=7)
-    bottom.grid(True, alpha=0.3)
-    top.set_title("Regulated start-up at tt from VOUT = 0, REGEN high, 165 ohm on VREG")
-    save_figure(plt, figure, path, "Regulated start-up", f"transistors, {extracted_text(drawn)}, {run_name}")
 
 
 def figure_surge(path, raws, run_name, drawn):
@@ -765,7 +746,8 @@ def write(arguments):
     regulated_logs = bench_files(RUN_FOLDER, "regulated", "post.log")
     if regulated_raws.get("tt"):
         print(f"reading {regulated_raws['tt']}", flush=True)
-        figure_regulated(pictures["regulated"], raw.read(regulated_raws["tt"]), run_name, drawn)
+        figure_startup(pictures["regulated"], raw.read(regulated_raws["tt"]), run_name, drawn,
+                       "Regulated start-up at tt from VOUT = 0, REGEN high, 165 ohm on VREG", "Regulated start-up")
         text += [f"![regulated start-up]({os.path.basename(pictures['regulated'])})", ""]
         log = regulated_logs.get("tt")
         if log:

@@ -66,20 +66,53 @@ def reverse_share(time, current, gate, begin, end):
     return integral(time, reverse_current, begin, end) / forward
 
 
+def stored_power(time, node, farad, start, stop):
+    """Mean power into a capacitor over [start, stop] from its voltage at both ends."""
+    return 0.5 * farad * (np.interp(stop, time, node) ** 2 - np.interp(start, time, node) ** 2) / (stop - start)
+
+
+def input_power(vectors, start, stop, rails=RAILS):
+    """Input power at the coil terminals and from the rails over [start, stop], and the rails' share."""
+    time = vectors["time"]
+    power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], start, stop)
+    power_rails = sum(mean(time, -vectors[f"v({node})"] * vectors[f"i({source})"], start, stop) for node, source in rails)
+    power_in = power_coil + power_rails
+    if power_in <= 0:
+        raise MeasureError(f"input power {power_in:.4g} W is not positive")
+    return power_in, power_rails
+
+
 def powers(vectors, start, stop, rails=RAILS):
     """Output, stored, input and rail powers over [start, stop]; rails are (node, source) pairs.
 
     A run that has not settled still charges the load capacitor, which counts as output."""
     time = vectors["time"]
     vout = vectors["v(vout)"]
-    stored = 0.5 * LOAD_FARAD * (np.interp(stop, time, vout) ** 2 - np.interp(start, time, vout) ** 2) / (stop - start)
+    stored = stored_power(time, vout, LOAD_FARAD, start, stop)
     power_out = mean(time, vout ** 2 / LOAD_OHM, start, stop) + stored
-    power_coil = mean(time, vectors["v(ac1)"] * vectors["i(vm1)"] + vectors["v(ac2)"] * vectors["i(vm2)"], start, stop)
-    power_rails = sum(mean(time, -vectors[f"v({node})"] * vectors[f"i({source})"], start, stop) for node, source in rails)
-    power_in = power_coil + power_rails
-    if power_in <= 0:
-        raise MeasureError(f"input power {power_in:.4g} W is not positive")
+    power_in, power_rails = input_power(vectors, start, stop, rails)
     return power_out, stored, power_in, power_rails
+
+
+def whole_cycles(time, node, vout, powergood):
+    """Starts of the input cycles from the first whole one after power-good and the start-up hold."""
+    starts = cycle_starts(time, node, vout)
+    return starts[starts >= powergood + HOLD_S]
+
+
+def pulse_counts(widths_of):
+    """The lowest count of pulses of at least PULSE_MIN_S in any cycle and the highest count of any width."""
+    return (min(sum(width >= PULSE_MIN_S for width in widths) for widths in widths_of),
+            max(len(widths) for widths in widths_of))
+
+
+def freeze_time(vectors, side, rail, powergood, start, fin):
+    """When a side's code froze after power-good; a freeze after the window's start fails the run."""
+    frozen = first_rise(vectors["time"], vectors[f"v(f{side})"], 0.5 * rail, after=powergood)
+    if frozen > start:
+        raise MeasureError(f"side {side} froze in cycle {frozen * fin:.2f}, after the measured window began in cycle"
+                           f" {start * fin:.2f}, so its figures would measure an uncalibrated circuit")
+    return frozen
 
 
 def powergood_rise(vectors):
@@ -127,8 +160,7 @@ def figures(vectors, vpeak, fin):
         node = vectors[f"v(ac{side})"]
         current = vectors[f"i(vs{side})"]
         gate = vectors[f"v(xdut.gn{side})"]
-        starts = cycle_starts(time, node, vout)
-        starts = starts[starts >= powergood + HOLD_S]
+        starts = whole_cycles(time, node, vout, powergood)
         if len(starts) < CYCLES_MEASURED + 1:
             raise MeasureError(f"side {side} has {max(len(starts) - 1, 0)} whole cycles after power-good")
         found = pulses(time, gate)
@@ -146,8 +178,7 @@ def figures(vectors, vpeak, fin):
         if not shares:
             raise MeasureError(f"side {side} carried no forward charge in the last {CYCLES_MEASURED} cycles")
         result.append(("reverse_pct", 100 * max(shares)))
-        result.append(("pulses_per_cycle", min(sum(width >= PULSE_MIN_S for width in widths) for widths in widths_of)))
-        result.append(("pulses_per_cycle", max(len(widths) for widths in widths_of)))
+        result += [("pulses_per_cycle", count) for count in pulse_counts(widths_of)]
         every = [width for widths in widths_of for width in widths]
         if every:
             result.append(("pulse_min_ns", min(every) * 1e9))
@@ -157,10 +188,7 @@ def figures(vectors, vpeak, fin):
     result.append(("vout_pg_v", float(np.interp(powergood, time, vout))))
     rail = float(np.max(vectors["v(vdds)"]))
     for side in (1, 2):
-        frozen = first_rise(time, vectors[f"v(f{side})"], 0.5 * rail, after=powergood)
-        if frozen > start:
-            raise MeasureError(f"side {side} froze in cycle {frozen * fin:.2f}, after the measured window began in cycle"
-                               f" {start * fin:.2f}, so its figures would measure an uncalibrated circuit")
+        frozen = freeze_time(vectors, side, rail, powergood, start, fin)
         result.append(("freeze_cycles", (frozen - powergood) * fin))
     for side in (1, 2):
         result.append(("final_code", int(code_of(vectors, side, rail)[-1])))

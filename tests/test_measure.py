@@ -331,15 +331,20 @@ def test_rectifier_figures_powergood_high_from_start_fails():
         rectifier_figures.figures(vectors, VPEAK, FIN)
 
 
+def run_on(tmp_path, monkeypatch, filename, vectors, figures):
+    """A bench's command on vectors written to its raw file, with the corner's parameters of these tests."""
+    write_raw(tmp_path / filename, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VPEAK", str(VPEAK))
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    return bench.run(filename, figures)
+
+
 def test_rectifier_main_missing_vector_fails(tmp_path, monkeypatch, capsys):
     print("rectifier figures: a missing vector or file makes the command fail")
     vectors = rectifier_run()
     del vectors["i(vs2)"]
-    write_raw(tmp_path / "rectifier.raw", vectors)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VPEAK", "5.0")
-    monkeypatch.setenv("SIGNOFF_FIN", "200e3")
-    assert bench.run("rectifier.raw", rectifier_figures.figures) == 1
+    assert run_on(tmp_path, monkeypatch, "rectifier.raw", vectors, rectifier_figures.figures) == 1
     (tmp_path / "rectifier.raw").unlink()
     assert bench.run("rectifier.raw", rectifier_figures.figures) == 1
     assert "iout_ma" not in capsys.readouterr().out
@@ -347,11 +352,7 @@ def test_rectifier_main_missing_vector_fails(tmp_path, monkeypatch, capsys):
 
 def test_rectifier_main_prints_figures(tmp_path, monkeypatch, capsys):
     print("rectifier figures: the command prints name = number lines")
-    write_raw(tmp_path / "rectifier.raw", rectifier_run())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VPEAK", "5.0")
-    monkeypatch.setenv("SIGNOFF_FIN", "200e3")
-    assert bench.run("rectifier.raw", rectifier_figures.figures) == 0
+    assert run_on(tmp_path, monkeypatch, "rectifier.raw", rectifier_run(), rectifier_figures.figures) == 0
     out = capsys.readouterr().out
     assert "iout_ma = 20\n" in out
     assert out.count("freeze_cycles = ") == 2

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from measure import bench, regulated_figures
+from measure import regulated_figures
 from measure.waveform import MeasureError
-from test_measure import FIN, PERIOD, VPEAK, rectifier_run, values, write_raw
+from test_measure import FIN, PERIOD, VPEAK, rectifier_run, run_on, values
 
 
 def regulated_run(enter_cycle=20.0, ripple=0.04, dip=None):
@@ -81,9 +81,5 @@ def test_regulated_missing_vreg_fails(tmp_path, monkeypatch, capsys):
     print("regulated figures: a raw file without VREG fails the bench")
     vectors = regulated_run()
     del vectors["v(vreg)"]
-    write_raw(tmp_path / "regulated.raw", vectors)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VPEAK", str(VPEAK))
-    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
-    assert bench.run("regulated.raw", regulated_figures.figures) == 1
+    assert run_on(tmp_path, monkeypatch, "regulated.raw", vectors, regulated_figures.figures) == 1
     assert "figures failed" in capsys.readouterr().err
