@@ -344,7 +344,7 @@ The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench'
 
 bypass=1 would have saved 17% of the whole-circuit CPU, about 6 CPU-minutes here and 11 on the slower machine, and was not taken, because one gate edge moved by 2.33 ns against the converged reference (design notes, "Solver settings under a tolerance").
 
-The whole of .ci/run took 21.1 minutes of wall time (1266 s) and 119.3 CPU-minutes (118 min 18 s user, 57 s system) on this machine in the CI run of 20 December 2026 on a clean clone of 4d3985f, with at most 7.0 GB of the 23.5 GB in use. The two runs before the regulated output took 75.7 and 84.4 CPU-minutes on the same machine (clean clones of 1f46f3f and 23ceb74), so the regulated output added 35 to 44 CPU-minutes, against the 40 allowed, and the total stays inside the 180 CPU-minutes and 30 minutes of wall time set for it here. The new benches alone account for about 23 CPU-minutes at the CPU times they take alone. The rest comes mostly from the heavier overlap: with the regulated and surge runs beside the four rectifier runs, more runs than cores were in flight for most of the spec rows, and each took more CPU. The whole-circuit runs took 576 to 673 s against 479 to 596 s and the model's comparator deck 168 s at ff_cold against about 100 s before, while the ff_cold whole-circuit deck with the clamp and the regulator in it took 575 s with four other runs beside it (`signoff sim signoff/rectifier.toml rectifier --corner ff_cold -j 1`, 20 December 2026). Scaled by the yardstick (about 1.8 times this machine), the run would take about 215 CPU-minutes on the slower machine, over 180, and about 110 minutes on a 2-core machine of that kind. The next savings are the regulated run at 24 cycles (VREG is flat to 0.5 mV from cycle 16, about 2 CPU-minutes here), bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns (about 6 CPU-minutes here), and fewer settling cycles in the logic before it calibrates, which would shorten every whole-circuit run by a cycle for each cycle saved.
+The whole of .ci/run took 21.1 minutes of wall time (1266 s) and 119.3 CPU-minutes (118 min 18 s user, 57 s system) on this machine in the CI run of 20 December 2026 on a clean clone of 4d3985f, with at most 7.0 GB of the 23.5 GB in use. A second run of .ci/run, on a clean clone of 5c78bfe (the same benches, with the measurement helpers shared between the rectifier and regulated figures), gave every figure of values.csv unchanged in 1226 s and 115.4 CPU-minutes (114 min 28 s user, 55 s system). The two runs before the regulated output took 75.7 and 84.4 CPU-minutes on the same machine (clean clones of 1f46f3f and 23ceb74), so the regulated output added 35 to 44 CPU-minutes, against the 40 allowed, and the total stays inside the 180 CPU-minutes and 30 minutes of wall time set for it here. The new benches alone account for about 23 CPU-minutes at the CPU times they take alone. The rest comes mostly from the heavier overlap: with the regulated and surge runs beside the four rectifier runs, more runs than cores were in flight for most of the spec rows, and each took more CPU. The whole-circuit runs took 576 to 673 s against 479 to 596 s and the model's comparator deck 168 s at ff_cold against about 100 s before, while the ff_cold whole-circuit deck with the clamp and the regulator in it took 575 s with four other runs beside it (`signoff sim signoff/rectifier.toml rectifier --corner ff_cold -j 1`, 20 December 2026). Scaled by the yardstick (about 1.8 times this machine), the run would take about 215 CPU-minutes on the slower machine, over 180, and about 110 minutes on a 2-core machine of that kind. The next savings are the regulated run at 24 cycles (VREG is flat to 0.5 mV from cycle 16, about 2 CPU-minutes here), bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns (about 6 CPU-minutes here), and fewer settling cycles in the logic before it calibrates, which would shorten every whole-circuit run by a cycle for each cycle saved.
 
 | Step | Wall time |
 |---|---|
