@@ -43,6 +43,10 @@ Lone and doubled gate pulses under trapezoidal integration
 ----------------------------------------------------------
 At ss_cold the whole-circuit run gave a 3.7 ns gate pulse 4 ns ahead of the real one in one cycle on each side, and at ff_cold a lone 4.1 ns pulse left a half-cycle to the body diode, and one cycle had no pulse at all. The whole-circuit deck was rerun on the schematic comparator with its latch nodes saved, which showed the cause. At 28.286 us on side 1 at ss_cold a single 2.6 ns step took q from 0 V to 3.6 V and the arm flag from 3.8 V to 0.08 V while the set request and the comparator's on signal stayed at 0 V, and the next step took them back. No path in the circuit does that, so trapezoidal integration had found a second solution of the step equations. With gear integration at the same 10 ns step cap, both corners give exactly one pulse of at least 590 ns in every cycle. Halving the step cap to 5 ns leaves the pulse train, codes and freeze cycles unchanged and moves PCE by 0.04 points, at 12 to 20% more CPU. ngspice holds trtol at 1 in any deck with XSPICE devices, so the whole-circuit deck cannot relax it. The turn-off deck, which has none, still gave 2 to 7 ns pulses at ff_cold and ss_cold with gear at the default trtol of 7, so it keeps trtol=1. Both decks now use gear, which cost 10% more CPU than trapezoidal integration in the whole-circuit deck at ss_cold and 23% more in the turn-off deck at ff_cold. The quiescent deck holds every latch still and keeps the default integration.
 
+Integration setting left out of the user documents
+--------------------------------------------------
+The README and the datasheet named the view of each block behind the figures but not how the decks integrate them, and only these notes gave the setting. A deck of the whole circuit with the codes held by sources, as the code sweep and surge decks hold them, has no XSPICE device, so ngspice keeps its default trtol of 7 unless the deck sets it. At that trtol gear integration still gave the turn-off deck 2 to 7 ns gate pulses at ff_cold and ss_cold (note above), and a user's deck would show such a mis-solve of the latch as a comparator that pulses twice in a cycle. The README now states, beside the views, that every whole-circuit deck uses gear integration with trtol=1, and why.
+
 Switching row that averaged
 ---------------------------
 pulses_per_cycle divided a ten-cycle pulse count by ten, so a doubled cycle beside an empty one read 1, and a 4 ns pulse counted as a good one. The figure now counts each cycle on its own, from the first whole cycle that starts at least 1 us after power-good to the end of the run, and prints two values that the switching row judges: the lowest count of pulses of at least 100 ns, the blanking time's lower bound, and the highest count of pulses of any width.

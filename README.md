@@ -63,7 +63,7 @@ The top cell is the rectifier subcircuit of cells/rectifier.spice:
 | REGEN | input | VDD | mode: low for the raw output, high to run the regulator once power-good is high |
 | VREG | output | VREG | regulated 3.3 V for up to 20 mA, to a 1 uF ceramic capacitor, at 0 V while the regulator is off |
 
-Schematics are simulated with junction areas on every device and estimated wire loads on the nets between blocks. The comparator, the driver and the detector are simulated everywhere as the netlists that signoff extracts from their layouts, with their wiring capacitance.
+Schematics are simulated with junction areas on every device and estimated wire loads on the nets between blocks. The comparator, the driver and the detector are simulated everywhere as the netlists that signoff extracts from their layouts, with their wiring capacitance. Every whole-circuit deck uses gear integration with trtol=1, also where the codes are held by sources. At ngspice's default trtol of 7, which a deck without XSPICE devices keeps, a long step across a latch edge can solve a comparator's latch into its other state, which shows as a false extra gate pulse.
 
 The regulator is the only feedback amplifier. Its voltage loop runs through the pass device and the 1 uF on VREG, whose output pole is dominant, and its current limit is a second loop through the pass gate that holds while VREG charges after power-good. The reg_stability row judges the phase margin of both, the voltage loop at 0.1 and 20 mA and the current limit in limit, at every corner, on a loop-gain bench broken at the pass gate. The clamp is a comparator with hysteresis, not a linear loop, and the comparators and the detector run open loop. No block is self-biased: the bias current and the 1.2 V reference come from the bench. The start-up that the design does have, from VOUT = 0 through the body diodes to power-good, is the startup row below, and with REGEN high the regulated row covers VREG's charge after it.
 
