@@ -317,7 +317,7 @@ Every target that runs a bench, the model or the datasheet installs the Python p
 
 Each ngspice run uses one thread. The rectifier bench runs its whole-circuit deck on one thread and the model's three block decks one after another on a second, so a rectifier job is two processes. make test runs signoff/rectifier.toml at one job a core (`-j` 8 here) and each of the three small configurations at one job beside it. signoff starts the runs in the order of the locked rows, the four whole-circuit runs first.
 
-The machine is an 8-core Intel Xeon Processor at 2.60 GHz (one thread a core, 23 GB). As a yardstick between machines, the comparator_delay bench of signoff/comparator.toml takes 24.7 s of CPU at tt on it (`/usr/bin/time signoff sim signoff/comparator.toml comparator_delay --corner tt -j 1`, 20 December 2026, three such runs side by side), against 45 s in the ledger of the machine where the last landing ran, whose CPU times are about 1.8 times these.
+The machine is an 8-core Intel Xeon Processor at 2.60 GHz (one thread a core, 23 GB). As a yardstick between machines, the comparator_delay bench of signoff/comparator.toml takes 24.7 s of CPU at tt on it (`/usr/bin/time signoff sim signoff/comparator.toml comparator_delay --corner tt -j 1`, 20 December 2026, three such runs side by side), against 45 s in the ledger of the machine where the last landing ran, whose CPU times are about 1.8 times these. The CI run of d0474d1 ran on an 8-core Intel Xeon Processor at 2.00 GHz, where the same bench took 47.0 s of CPU alone (20 December 2026), 1.9 times the figure above.
 
 The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench's figures are those that its own runs printed in the CI run of 20 December 2026 on a clean clone of 4d3985f. The new benches of the regulated output and the clamp were priced on this machine before they were built and measured alone with `/usr/bin/time signoff sim signoff/rectifier.toml BENCH --corner C -j 1` on 20 December 2026, two to five runs side by side; signoff prints no CPU time for a deck, so their CI column gives the wall time of each run from its folder, which exceeds its CPU while more runs than cores are in flight. The other benches' figures were taken on 20 December 2026 with the same command before the supply blocks existed (one sample where the row has samples), except the CPU of the flow and of DRC, LVS and extraction, which come from a CI run's logs. The priced saving of each earlier cut was worked out before it was built, from the last landing's ledger on its slower machine.
 
@@ -344,19 +344,19 @@ The ledger gives each bench's CPU at tt and its runs in CI. The rectifier bench'
 
 bypass=1 would have saved 17% of the whole-circuit CPU, about 6 CPU-minutes here and 11 on the slower machine, and was not taken, because one gate edge moved by 2.33 ns against the converged reference (design notes, "Solver settings under a tolerance").
 
-The whole of .ci/run took 21.1 minutes of wall time (1266 s) and 119.3 CPU-minutes (118 min 18 s user, 57 s system) on this machine in the CI run of 20 December 2026 on a clean clone of 4d3985f, with at most 7.0 GB of the 23.5 GB in use. A second run of .ci/run, on a clean clone of 5c78bfe (the same benches, with the measurement helpers shared between the rectifier and regulated figures), gave every figure of values.csv unchanged in 1226 s and 115.4 CPU-minutes (114 min 28 s user, 55 s system). The two runs before the regulated output took 75.7 and 84.4 CPU-minutes on the same machine (clean clones of 1f46f3f and 23ceb74), so the regulated output added 35 to 44 CPU-minutes, against the 40 allowed, and the total stays inside the 180 CPU-minutes and 30 minutes of wall time set for it here. The new benches alone account for about 23 CPU-minutes at the CPU times they take alone. The rest comes mostly from the heavier overlap: with the regulated and surge runs beside the four rectifier runs, more runs than cores were in flight for most of the spec rows, and each took more CPU. The whole-circuit runs took 576 to 673 s against 479 to 596 s and the model's comparator deck 168 s at ff_cold against about 100 s before, while the ff_cold whole-circuit deck with the clamp and the regulator in it took 575 s with four other runs beside it (`signoff sim signoff/rectifier.toml rectifier --corner ff_cold -j 1`, 20 December 2026). Scaled by the yardstick (about 1.8 times this machine), the run would take about 215 CPU-minutes on the slower machine, over 180, and about 110 minutes on a 2-core machine of that kind. The next savings are the regulated run at 24 cycles (VREG is flat to 0.5 mV from cycle 16, about 2 CPU-minutes here), bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns (about 6 CPU-minutes here), and fewer settling cycles in the logic before it calibrates, which would shorten every whole-circuit run by a cycle for each cycle saved.
+The whole of .ci/run took 21.1 minutes of wall time (1266 s) and 119.3 CPU-minutes (118 min 18 s user, 57 s system) on this machine in the CI run of 20 December 2026 on a clean clone of 4d3985f, with at most 7.0 GB of the 23.5 GB in use. A second run of .ci/run, on a clean clone of 5c78bfe (the same benches, with the measurement helpers shared between the rectifier and regulated figures), gave every figure of values.csv unchanged in 1226 s and 115.4 CPU-minutes (114 min 28 s user, 55 s system). The two runs before the regulated output took 75.7 and 84.4 CPU-minutes on the same machine (clean clones of 1f46f3f and 23ceb74), so the regulated output added 35 to 44 CPU-minutes, against the 40 allowed, and the total stays inside the 180 CPU-minutes and 30 minutes of wall time set for it on that machine. The new benches alone account for about 23 CPU-minutes at the CPU times they take alone. The rest comes mostly from the heavier overlap: with the regulated and surge runs beside the four rectifier runs, more runs than cores were in flight for most of the spec rows, and each took more CPU. The whole-circuit runs took 576 to 673 s against 479 to 596 s and the model's comparator deck 168 s at ff_cold against about 100 s before, while the ff_cold whole-circuit deck with the clamp and the regulator in it took 575 s with four other runs beside it (`signoff sim signoff/rectifier.toml rectifier --corner ff_cold -j 1`, 20 December 2026). Scaled by the yardstick (about 1.8 times this machine), the run would take about 215 CPU-minutes on the slower machine, over 180, and about 110 minutes on a 2-core machine of that kind. On the 2.00 GHz machine, .ci/run on a clean clone of d0474d1 (the same benches and circuits, with only the README and the design notes changed) gave every figure of the datasheet unchanged (`make datasheet` on that run changed only the name of the run) in 2077 s (34.6 minutes) of wall time and 192.2 CPU-minutes as printed (190 min 33 s user, 1 min 40 s system), with at most 6.9 GB in use. That is over the 180 CPU-minutes and the 30 minutes of wall time set for it. The next savings are the regulated run at 24 cycles (VREG is flat to 0.5 mV from cycle 16, about 2 CPU-minutes here), bypass=1 if the start-up hold's first pulse can be shown to follow the reference within 2 ns (about 6 CPU-minutes here), and fewer settling cycles in the logic before it calibrates, which would shorten every whole-circuit run by a cycle for each cycle saved.
 
-| Step | Wall time |
-|---|---|
-| Python packages, tools, build | 3 s |
-| own tests (pytest, 144 tests) | 26 s |
-| logic benches | under 1 s |
-| rectifier configuration, spec rows | 984 s |
-| rectifier configuration, faults | 251 s |
-| comparator, driver and detector configurations, beside the rectifier's, by the check times that each printed | comparator spec 197 s, DRC 201 s and faults 127 s; driver spec 171 s; detector spec 563 s |
-| total | 1266 s |
+| Step | Wall time, clean clone of 4d3985f, 2.60 GHz | Wall time, clean clone of d0474d1, 2.00 GHz |
+|---|---|---|
+| Python packages, tools, build | 3 s | 29 s |
+| own tests (pytest, 144 tests) | 26 s | 69 s |
+| logic benches | under 1 s | not timed apart |
+| rectifier configuration, spec rows | 984 s | 1555 s |
+| rectifier configuration, faults | 251 s | 419 s |
+| comparator, driver and detector configurations, beside the rectifier's, by the check times that each printed | comparator spec 197 s, DRC 201 s and faults 127 s; driver spec 171 s; detector spec 563 s | comparator spec 274 s, DRC 26 s and faults 226 s; driver spec 229 s, DRC 111 s; detector spec 918 s |
+| total | 1266 s | 2077 s |
 
-Each whole-circuit run of the rectifier bench took 12.8 to 14.4 minutes of wall time in that run. The regulated run started with them and ended the spec rows after 16.3 minutes, and the two surge runs took 10.0 and 11.0 minutes beside them. Letting the rectifier configuration start all of its runs at once ran out of the machine's 23 GB at an earlier landing: each ngspice run takes about 400 MB while it reads the kit's models, and the kernel killed the whole-circuit runs.
+Each whole-circuit run of the rectifier bench took 12.8 to 14.4 minutes of wall time in the run of 4d3985f. The regulated run started with them and ended the spec rows after 16.3 minutes, and the two surge runs took 10.0 and 11.0 minutes beside them. Letting the rectifier configuration start all of its runs at once ran out of the machine's 23 GB at an earlier landing: each ngspice run takes about 400 MB while it reads the kit's models, and the kernel killed the whole-circuit runs.
 
 ## Repository
 
